@@ -1,0 +1,83 @@
+# Blocks and their connections
+
+quasi-radix resolves one sample in twelve 166.7 ns cycles of a 6 MHz clock. Phase 1 (CLK high) decides and resets, and phase 2 (CLK low) amplifies. Array A samples the input in cycle 0 and amplifies in the odd cycles, array B samples the residue in the odd cycles and amplifies, crossed, in the even cycles. This page gives the ports of every block and the meaning of every control, so that the blocks can be built and tested apart. Every block is one file in spice/ with a subcircuit of the same name.
+
+## Supplies and shared nets
+
+| Net | Level | Made by |
+|---|---|---|
+| avdd, avss | 2.7 to 3.6 V, 0 V | bench |
+| dvdd, dvss | 1.08 to 1.32 V, 0 V | bench |
+| vrefp | 1.000 V | bench, 25 ohm and 100 nF at the pin |
+| ibias | 10 uA into the pin | bench, current source with 10 Mohm in parallel |
+| vcm | avdd/2 | bias |
+| vx | about 1.2 V | bias |
+| vmid | vrefp/2 | bias |
+| vbp, vbpc, vbnc, vbn, vcmbias | OTA and CMFB bias | bias |
+
+## Analog blocks
+
+| Cell | Ports |
+|---|---|
+| bias | avdd avss ibias vrefp vbp vbpc vbnc vbn vcmbias vcm vx vmid |
+| ota | avdd avss inp inn outp outn cmctl vbp vbpc vbnc vbn |
+| cmfb | avdd avss outp outn cmctl vcm vcmbias ph1 ph1b ph2 ph2b |
+| mdac_caps | avss at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n |
+| core | avdd avss sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n vbp vbpc vbnc vbn vcm vcmbias ph1 ph1b ph2 ph2b |
+| mdac_switches | avdd avss inp inn vcm vx vrefp vmid sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n, then each control of the table below with its complement (ph1 ph1b a_top a_topb ...) |
+| comparator | avdd avss vin_p vin_n vres_p vres_n vrefp vcm out outb ph1 ph1b ph2e ph2eb cin cinb cres cresb |
+| level_shifter | dvdd dvss avdd avss in out outb |
+| level_shifter_down | avdd avss dvdd dvss in out |
+| clockgen | dvdd dvss clk run samp_in cal amp_a amp_b force force_hi rst_a rst_b hi lo, then the 22 phases of the table below |
+
+In ota, outp - outn = A (inp - inn). In core the summing node sump carries the top plates of the p side of array A in amplify, and the feedback capacitors of that side return to outp. The OTA inputs are wired inside core so that this loop is negative. mdac_caps takes top plates first (the cap_cmim PLUS terminal on the summing side). Array nets are at (top plates, all 31 units a side), asb (bottom plates of the 15 Cs units) and afb (bottom plates of the 16 Cf units), and the same for b.
+
+The comparator decides at the rising edge of ph1 and holds its decision in an SR latch through phase 2. It samples the converter input (vin_p, vin_n) while cin is high and the OTA outputs (vres_p, vres_n) while cres is high, with its top plates released by the early phase ph2e. out is high when the sampled (p - n) is above +vrefp/4. The low comparator is the same cell with its p and n inputs swapped, so its out is high when the sample is below -vrefp/4.
+
+## Phases
+
+clockgen makes the phases at dvdd from CLK and the logic's controls, and one level_shifter a phase takes each of them to avdd with both polarities. p1 and p2 are the non-overlapping phases (2 ns gaps), with p1 high while CLK is high. p2e falls about 1 ns before p2 (bottom-plate sampling). While run is low, p1 is held high and p2 and p2e low, so the analog is static.
+
+| Phase | Logic | Switches it closes |
+|---|---|---|
+| ph1 | p1 | OTA outputs shorted, both summing nodes to vx, CMFB phase 1, comparator decision |
+| ph2 | p2 | CMFB phase 2 |
+| ph2e | p2e | comparator top plates to their reset level |
+| cin | p2 & samp_in | comparator bottom plates to INP, INN |
+| cres | p2 & !samp_in | comparator bottom plates to outp, outn |
+| a_top | p2e & (samp_in \| amp_b) \| p1 & rst_a | at to vx |
+| a_sum | p2 & amp_a | at_p to sump, at_n to sumn |
+| a_in | p2 & samp_in & !cal | asb, afb to INP, INN |
+| a_vcm | p2 & samp_in & cal \| p1 & rst_a | asb, afb to vcm |
+| a_res | p2 & amp_b | asb to outp, outn (residue sampling) |
+| a_fb | p2 & (amp_a \| amp_b) | afb to outp, outn (feedback, or residue sampling) |
+| a_dp | p2 & amp_a & dpos | asb_p to vrefp, asb_n to avss |
+| a_dn | p2 & amp_a & dneg | asb_p to avss, asb_n to vrefp |
+| a_dz | p2 & amp_a & !dpos & !dneg | asb_p, asb_n to vmid |
+| b_top | p2e & amp_a \| p1 & rst_b | bt to vx |
+| b_sum | p2 & amp_b | bt_p to sumn, bt_n to sump (crossed) |
+| b_vcm | p1 & rst_b | bsb, bfb to vcm |
+| b_res | p2 & amp_a | bsb, bfb to outp, outn, straight (residue sampling) |
+| b_fb | p2 & amp_b | bfb_p to outn, bfb_n to outp (crossed feedback) |
+| b_dp | p2 & amp_b & dpos | bsb_p to vrefp, bsb_n to avss |
+| b_dn | p2 & amp_b & dneg | bsb_p to avss, bsb_n to vrefp |
+| b_dz | p2 & amp_b & !dpos & !dneg | bsb_p, bsb_n to vmid |
+
+The DAC takes the raw comparator outputs: dpos = force ? force_hi : hi and dneg = force ? !force_hi : lo, where hi and lo are the decisions of the two comparators taken down to dvdd by level_shifter_down.
+
+## Logic
+
+The logic (rtl/) runs in ngspice through d_cosim. It reads CLK, RST_N and the decisions hi and lo, and drives the controls below, CODE[9:0], VALID and CAL_DONE. Its phase-2 controls change on the rising edge of CLK, at the start of the cycle that uses them. Its phase-1 controls change on the falling edge, half a cycle before the phase 1 that uses them, and the decisions are taken on the same falling edge. No control therefore changes near the phase that uses it.
+
+| Control | Edge | High when |
+|---|---|---|
+| run | rising | the analog is clocked |
+| samp_in | rising | cycle 0 (array A and the comparators sample the input) |
+| cal | rising | cycle 0 of a calibration conversion (array A samples vcm on both sides) |
+| amp_a | rising | cycles 1, 3, ... 11 |
+| amp_b | rising | cycles 2, 4, ... 10 |
+| force, force_hi | rising | cycle 1 of a calibration conversion, d1 = -1 (force_hi low) or +1 (force_hi high) |
+| rst_a | falling | the next phase 1 is that of cycle 0, 2, ... 10 |
+| rst_b | falling | the next phase 1 is that of cycle 1, 3, ... 11 |
+
+Decision d(k) is taken on the falling edge of cycle k for k = 1 to 11, and d12 on the falling edge of the next cycle 0.
