@@ -1,0 +1,24 @@
+LOGIC_SOURCES := rtl/adc_logic_cosim.sv rtl/adc_logic.sv
+
+.PHONY: logic test-logic
+
+logic: build/adc_logic.so
+
+# vlnggen names the library after a .v source only, so an .sv build comes out
+# as .so and is renamed. The port check guards the node order of the d_cosim
+# instance in spice/adc_logic.spice against Verilator reordering the ports.
+build/adc_logic.so: $(LOGIC_SOURCES)
+	rm -rf build/logic/cosim
+	mkdir -p build/logic/cosim
+	cd build/logic/cosim && ngspice vlnggen -- --top-module adc_logic_cosim -Wall \
+		$(addprefix ../../../,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
+	printf '%s\n' 'VL_DATA(8,inputs,3,0)' > build/logic/cosim/expected_ports.h
+	printf '%s\n' 'VL_DATA(,controls,30,0)' 'VL_DATA(,radix,17,0)' >> build/logic/cosim/expected_ports.h
+	grep -h '^VL_DATA' build/logic/cosim/_obj_dir/inputs.h build/logic/cosim/_obj_dir/outputs.h \
+		| diff build/logic/cosim/expected_ports.h -
+	mv build/logic/cosim/.so $@
+
+test-logic:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb_adc_logic.vvp rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
+	vvp -n build/logic/tb_adc_logic.vvp

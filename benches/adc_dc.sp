@@ -1,0 +1,112 @@
+whole converter from power-up: calibration, radix search and four dc conversions
+
+.include spice/adc.spice
+
+.param tclk={1/6meg}
+.param tramp=2u
+.param trst=3u
+* cycle 0 of the first conversion after calibration, in clock periods after the first
+* rising edge that sees rst_n high; the logic's fixed schedule sets it, and the run checks it
+.param nfirst=318
+.param tfirst={trst + 0.5*tclk + nfirst*tclk}
+.param tconv={12*tclk}
+
+* supplies and reference ramped together from zero
+vsupply supply 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
+rsupply supply avdd_pin 0.5
+csupply avdd_pin 0 100n
+vavdd avdd_pin avdd 0
+vlogic logic 0 pwl(0 0 0.1u 0 {0.1u+tramp} {dvdd})
+rlogic logic dvdd 0.5
+cdvdd dvdd 0 100n
+vref reference 0 pwl(0 0 0.1u 0 {0.1u+tramp} 1.0)
+rref reference vrefp_pin 25
+cref vrefp_pin 0 100n
+vavref vrefp_pin vrefp 0
+
+* bias current
+ibias supply ibias pwl(0 0 0.1u 0 {0.1u+tramp} 10u)
+rbias supply ibias 10meg
+
+* clock and reset
+vclock clock 0 pulse(0 {dvdd} {2.5u} 1n 1n {tclk/2-1n} {tclk})
+rclock clock clk 50
+vreset reset 0 pwl(0 0 {trst} 0 {trst+1n} {dvdd})
+rreset reset rst_n 50
+
+* differential input: over range, then the four dc inputs, each from the middle of the conversion before
+.param tstep1={tfirst + 0.5*tconv}
+vcommon common 0 {vdd/2}
+vdiff diffin 0 pwl(0 1.05 {tstep1} 1.05 {tstep1+1n} -0.85
++ {tstep1+tconv} -0.85 {tstep1+tconv+1n} -0.2
++ {tstep1+2*tconv} -0.2 {tstep1+2*tconv+1n} 0.3
++ {tstep1+3*tconv} 0.3 {tstep1+3*tconv+1n} 0.9)
+einp inp_source common diffin 0 0.5
+einn inn_source common diffin 0 -0.5
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+xadc avdd 0 dvdd 0 inp inn vrefp ibias clk rst_n
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid cal_done adc
+
+* readout of the code bits, uncalibrated code and radix
+bcode code 0 v = u(v(code0)-dvdd/2) + 2*u(v(code1)-dvdd/2) + 4*u(v(code2)-dvdd/2) + 8*u(v(code3)-dvdd/2)
++ + 16*u(v(code4)-dvdd/2) + 32*u(v(code5)-dvdd/2) + 64*u(v(code6)-dvdd/2) + 128*u(v(code7)-dvdd/2)
++ + 256*u(v(code8)-dvdd/2) + 512*u(v(code9)-dvdd/2)
+buncal uncal 0 v = u(v(xadc.code_uncal0)-dvdd/2) + 2*u(v(xadc.code_uncal1)-dvdd/2) + 4*u(v(xadc.code_uncal2)-dvdd/2)
++ + 8*u(v(xadc.code_uncal3)-dvdd/2) + 16*u(v(xadc.code_uncal4)-dvdd/2) + 32*u(v(xadc.code_uncal5)-dvdd/2)
++ + 64*u(v(xadc.code_uncal6)-dvdd/2) + 128*u(v(xadc.code_uncal7)-dvdd/2) + 256*u(v(xadc.code_uncal8)-dvdd/2)
++ + 512*u(v(xadc.code_uncal9)-dvdd/2)
+bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(v(xadc.radix2)-dvdd/2)
++ + 8*u(v(xadc.radix3)-dvdd/2) + 16*u(v(xadc.radix4)-dvdd/2) + 32*u(v(xadc.radix5)-dvdd/2)
++ + 64*u(v(xadc.radix6)-dvdd/2) + 128*u(v(xadc.radix7)-dvdd/2) + 256*u(v(xadc.radix8)-dvdd/2)
++ + 512*u(v(xadc.radix9)-dvdd/2) + 1024*u(v(xadc.radix10)-dvdd/2) + 2048*u(v(xadc.radix11)-dvdd/2)
++ + 4096*u(v(xadc.radix12)-dvdd/2) + 8192*u(v(xadc.radix13)-dvdd/2) + 16384*u(v(xadc.radix14)-dvdd/2)
++ + 32768*u(v(xadc.radix15)-dvdd/2) + 65536*u(v(xadc.radix16)-dvdd/2) + 131072*u(v(xadc.radix17)-dvdd/2))/262144
+
+.csparam tfirst={tfirst}
+.csparam tconv={tconv}
+.csparam supply_volts={vdd}
+.csparam threshold={dvdd/2}
+
+.tran 0.2n {tfirst + 5.6*tconv}
+.save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
+
+.control
+run
+
+* schedule check: the first conversion after calibration must start where the input steps assume
+meas tran tcal when v(cal_done)=$&threshold rise=1
+meas tran tstart when v(xadc.samp_in)=$&threshold rise=1 td=$&tcal
+let schedule_error_ns = abs(tstart - tfirst)*1e9
+echo "schedule $&schedule_error_ns"
+
+* each conversion's code arrives with the first valid after the next conversion has sampled
+let n = 0
+while n < 5
+  let tfrom = tstart + (n + 1)*tconv
+  let tsample = tstart + n*tconv + 100n
+  meas tran tvalid when v(valid)=$&threshold rise=1 td=$&tfrom
+  if tvalid < tfrom
+    echo "error: no valid after conversion $&n"
+  end
+  let tread = tvalid + 20n
+  meas tran vin find v(diffin) at=$&tsample
+  meas tran c find v(code) at=$&tread
+  meas tran cu find v(uncal) at=$&tread
+  echo "conversion $&n $&vin $&c $&cu"
+  let n = n + 1
+end
+meas tran x find v(radix) at=$&tread
+echo "radix $&x"
+
+* analog power over the four conversions, from avdd and the reference
+let tp0 = tstart + tconv
+let tp1 = tstart + 5*tconv
+meas tran iavdd avg i(vavdd) from=$&tp0 to=$&tp1
+meas tran avdd_volts avg v(avdd) from=$&tp0 to=$&tp1
+meas tran iref avg i(vavref) from=$&tp0 to=$&tp1
+meas tran vrefp_volts avg v(vrefp) from=$&tp0 to=$&tp1
+echo "supply $&iavdd $&avdd_volts $&iref $&vrefp_volts"
+.endc
+.end
