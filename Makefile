@@ -1,6 +1,8 @@
 LOGIC_SOURCES := rtl/adc_logic_cosim.sv rtl/adc_logic.sv
 
-.PHONY: logic test-logic
+.PHONY: all logic test test-logic adc signoff check
+
+all: logic
 
 logic: build/adc_logic.so
 
@@ -22,3 +24,16 @@ test-logic:
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb_adc_logic.vvp rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
 	vvp -n build/logic/tb_adc_logic.vvp
+
+test: test-logic
+	tclsh tests/all.tcl
+
+adc: logic
+	signoff sim signoff/adc.toml adc_dc --corner tt
+
+signoff: logic
+	signoff run signoff/adc.toml
+
+check: logic test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending

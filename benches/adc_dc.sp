@@ -4,11 +4,11 @@ whole converter from power-up: calibration, radix search and four dc conversions
 
 .param tclk={1/6meg}
 .param tramp=2u
-.param trst=3u
-* cycle 0 of the first conversion after calibration, in clock periods after the first
-* rising edge that sees rst_n high; the logic's fixed schedule sets it, and the run checks it
-.param nfirst=318
-.param tfirst={trst + 0.5*tclk + nfirst*tclk}
+.param tclock=2.5u
+.param trst=3.05u
+* cycle 0 of the first conversion after calibration is the logic's clock edge 313 after reset
+* (edge 4 of the clock); the input steps assume it and the run checks it
+.param tfirst={tclock + (4 + 313)*tclk}
 .param tconv={12*tclk}
 
 * supplies and reference ramped together from zero
@@ -29,7 +29,7 @@ ibias supply ibias pwl(0 0 0.1u 0 {0.1u+tramp} 10u)
 rbias supply ibias 10meg
 
 * clock and reset
-vclock clock 0 pulse(0 {dvdd} {2.5u} 1n 1n {tclk/2-1n} {tclk})
+vclock clock 0 pulse(0 {dvdd} {tclock} 1n 1n {tclk/2-1n} {tclk})
 rclock clock clk 50
 vreset reset 0 pwl(0 0 {trst} 0 {trst+1n} {dvdd})
 rreset reset rst_n 50
@@ -69,7 +69,9 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 .csparam supply_volts={vdd}
 .csparam threshold={dvdd/2}
 
-.tran 0.2n {tfirst + 5.6*tconv}
+* klu and a looser truncation tolerance halve the run time of this long run
+.options klu trtol=20 chgtol=1e-13
+.tran 1n {tfirst + 5.6*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
 
 .control

@@ -1,0 +1,37 @@
+# Design failures
+
+Each failure met while building the converter, with its cause and the fix now in the design.
+
+## Analog core and bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Fold nodes at 0.19 V | the vbnc diode was sized by W/L alone | cascode replica on a 48 kohm rppd, 0.43 to 0.54 V at every corner |
+| vcm sagged to 1.31 V in the start-up run | the array reset charge (about 1 pC a cycle) loads a bare rppd divider | vcm, vx and vmid are buffered, each with 4 to 8 pF of cap_cmim |
+| Operating point failed in static-phase benches | cmctl and the summing nodes carry charge only | benches set them at DC through 1 GH inductors, or start from a supply ramp |
+| Start-up took 2.17 us at slow_hot | refresh to sense capacitor ratio of 1:2 converged slowly | refresh capacitor 1.5 times the sense capacitor, 1.17 us |
+| No starting point at -40 C from zero supply | the HV models find no solution at zero bias at -40 C | start-up ramps AVDD from 0.2 V |
+| Feedback factor 0.38 instead of 0.43 | OTA gate capacitance (0.28 pF) and switch parasitics on the summing nodes | OTA tail raised to 320 uA to keep the loop bandwidth at slow_hot |
+| Two ports of a subcircuit could not be shorted (ibias to vbn) | a subcircuit cannot join two of its ports | a 300 ohm rppd ties them |
+| Noise run aborted | the input source had no AC value | AC value added, temperature taken through a B-source |
+
+## Logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Output bits 31 and above read wrongly in ngspice | the vlnggen shim tests bits with (1 << i) | outputs split into two ports under 32 bits, one SPICE output vector |
+| Port order changed between builds | Verilator reorders ports by width | same-width outputs, and `make logic` checks the generated port order |
+| Library built as .so without a name | vlnggen names the library after a .v source only | the Makefile renames it |
+| "mismatched output counts" from d_cosim | a second bracket on the instance is an inout port | every output in one bracket |
+| $ROOT left literal | signoff substitutes $ROOT in decks and their includes, not in listed cells | the d_cosim model line sits in spice/adc_logic.spice, which is included, never listed |
+| Radix search ran to its upper bound | the calibration record was keyed on the mode saved at the end of the conversion, so d2 to d11 were never stored | current mode for k up to 11, saved mode for d12 |
+| force is a SystemVerilog keyword | | RTL port force_d1, SPICE node force |
+
+## Simulation
+
+| Failure | Cause | Fix |
+|---|---|---|
+| adc_dc ran at 0.2 ns steps over 72 us | the transient's maximum step defaults to its print step | print step 1 ns, maximum step 5 ns; edges are still resolved by breakpoints |
+| adc_dc took 55 ms a time point | about 960 PSP transistors solved with the default sparse solver | KLU for the transient runs (not for .noise) |
+| settle_us read 20.5 us | round() does not exist in ngspice control code | floor(x + 0.5) |
+| A meas in a loop printed every sample as a figure | meas echoes its result | interpolation onto a fixed grid, and raw records parsed by scripts/measure.tcl |
