@@ -70,7 +70,7 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 .csparam threshold={dvdd/2}
 
 * klu and a looser truncation tolerance halve the run time of this long run
-.options klu trtol=20 chgtol=1e-13
+.options klu trtol=20 chgtol=1e-13 rshunt=1e12
 .tran 1n {tfirst + 5.6*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
 

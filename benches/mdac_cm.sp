@@ -8,6 +8,7 @@ summing-node common mode in amplify for d = -1, 0 and +1
 
 .csparam tend={t0+12.5*tclk+thold}
 .csparam threshold={vdd/2}
+.options klu rshunt=1e12
 .tran 0.5n {t0+12.5*tclk+thold} 0 2n
 .save v(xanalog.sump) v(xanalog.sumn) v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 

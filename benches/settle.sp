@@ -9,6 +9,7 @@ residue settling of the largest step, 70 ns into the amplify phase
 
 .csparam tend={t0+12.5*tclk+thold}
 .csparam threshold={vdd/2}
+.options klu rshunt=1e12
 .tran 0.5n {t0+12.5*tclk+thold} 0 2n
 .save v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 

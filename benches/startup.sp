@@ -50,6 +50,7 @@ xcmpn outn 0 cap_cmim w=8.1u l=8.1u
 bcm cm 0 v = (v(outp) + v(outn)) / 2
 
 .control
+option klu
 tran 0.5n 22u 0 5n
 meas tran vrefp_time_s when v(vrefp)=0.999 rise=1
 
