@@ -371,7 +371,7 @@ xdown_lo avdd 0 dvdd 0 out_lo lo level_shifter_down
 cbridge_hi hi 0 5f
 cbridge_lo lo 0 5f
 
-.option rshunt=1e12 klu
+.option rshunt=1e12
 .tran 0.5n 13520n
 
 * the p input when a decision first flips sits half a step above the trip point

@@ -8,8 +8,9 @@ summing-node common mode in amplify for d = -1, 0 and +1
 
 .csparam tend={t0+12.5*tclk+thold}
 .csparam threshold={vdd/2}
-.options klu rshunt=1e12
-.tran 0.5n {t0+12.5*tclk+thold} 0 2n
+.csparam tcycle1={t0+12*tclk}
+.options klu
+.tran 0.5n {t0+12.5*tclk+thold} 0 20n
 .save v(xanalog.sump) v(xanalog.sumn) v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 
 .control
@@ -35,10 +36,12 @@ while case < 3
   end
   reset
   run
-  meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1
+  meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1 td=$&tcycle1
   let t70 = tamp + 70n
-  meas tran cm find par('(v(xanalog.sump)+v(xanalog.sumn))/2') at=$&t70
-  meas tran r find v(xanalog.outp,xanalog.outn) at=$&t70
+  let summing_cm = (v(xanalog.sump) + v(xanalog.sumn))/2
+  let residue_now = v(xanalog.outp) - v(xanalog.outn)
+  meas tran cm find summing_cm at=$&t70
+  meas tran r find residue_now at=$&t70
   let sum_cm[case] = cm
   let residue[case] = r
   destroy all

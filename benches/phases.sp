@@ -151,7 +151,7 @@ cw_b_dz b_dz_h 0 10f
 cwb_b_dz b_dz_hb 0 10f
 
 * cold corners find no operating point without a shunt on every node
-.option rshunt=1e12 klu
+.option rshunt=1e12
 
 .control
 set wr_vecnames

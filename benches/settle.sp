@@ -9,17 +9,19 @@ residue settling of the largest step, 70 ns into the amplify phase
 
 .csparam tend={t0+12.5*tclk+thold}
 .csparam threshold={vdd/2}
-.options klu rshunt=1e12
-.tran 0.5n {t0+12.5*tclk+thold} 0 2n
+.csparam tcycle1={t0+12*tclk}
+.options klu
+.tran 0.5n {t0+12.5*tclk+thold} 0 20n
 .save v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 
 .control
 run
-meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1
+meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1 td=$&tcycle1
 let t70 = tamp + 70n
 let tfinal = tend - 20n
-meas tran v70 find v(xanalog.outp,xanalog.outn) at=$&t70
-meas tran vfinal find v(xanalog.outp,xanalog.outn) at=$&tfinal
+let residue = v(xanalog.outp) - v(xanalog.outn)
+meas tran v70 find residue at=$&t70
+meas tran vfinal find residue at=$&tfinal
 echo "residue $&v70 $&vfinal"
 .endc
 .end

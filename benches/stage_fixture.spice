@@ -1,5 +1,6 @@
 .param tclk={1/6meg}
-.param t0=2u
+* the clock starts once the reference pin has settled (25 ohm into 100 nF)
+.param t0=22u
 .param thold=1u
 
 * supplies, reference and bias
@@ -11,9 +12,11 @@ cref vrefp 0 100n
 ibias avdd ibias pwl(0 0 0.5u 10u)
 rbias avdd ibias 10meg
 
-* eleven idle cycles, cycle 0, then cycle 1 with its amplify phase held for thold
+* clock held high (phase 1) while the reference settles, eleven idle cycles, cycle 0,
+* then cycle 1 with its amplify phase held for thold
 vpulses pulses 0 pulse(0 {dvdd} {t0} 1n 1n {tclk/2-1n} {tclk} 13)
-vlast clock pulses pwl(0 0 {t0+12.5*tclk+thold} 0 {t0+12.5*tclk+thold+1n} {dvdd})
+vhold held pulses pwl(0 {dvdd} {t0} {dvdd} {t0+1n} 0)
+vlast clock held pwl(0 0 {t0+12.5*tclk+thold} 0 {t0+12.5*tclk+thold+1n} {dvdd})
 rclock clock clk 50
 
 * logic controls, a few ns after the clock edges that move them

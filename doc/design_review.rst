@@ -46,7 +46,7 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - minor
      - Each cycle adds Vos/beta (2.33 Vos) to the residue, so the crossed sum is 0.46 Vos. An offset budget at 1.3 sigma fails 4.4 % of four-sample sets.
      - Offset is budgeted at 2.5 sigma, which needs sigma(Vos) of at most 1.2 mV from the kit's mismatch data.
-     - OTA offset estimate in doc/ota.md; dc_code_error_mismatch
+     - sigma(Vos) of 0.92 mV at tt from the kit's mismatch coefficients, written beside the OTA's devices in spice/ota.spice; dc_code_error_mismatch
    * - R8
      - minor
      - Split Cs halves for d = 0 cannot be drawn with 15 units. 7 against 8 gives a DAC error of 1/15 V.

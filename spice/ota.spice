@@ -1,5 +1,8 @@
 .subckt ota avdd avss inp inn outp outn cmctl vbp vbpc vbnc vbn
 
+* sigma(vos) 0.92 mv at tt from the kit's hv mismatch coefficients (delvto 7.0 mv um nmos,
+* 4.5 mv um pmos): input pair 0.65, fold sinks 0.49, loads 0.41 mv, current factors about 0.1 mv
+
 * tail, 320 uA for gm at slow_hot with the 0.38 feedback factor
 xtail tail vbp avdd avdd sg13_hv_pmos w=160u l=1u ng=8 as=54.4p ad=54.4p ps=321u pd=321u
 
