@@ -72,7 +72,7 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 * klu, reltol 1e-3 and a looser truncation tolerance cut this long run from over 60 to about
 * 40 minutes; the residues still settle to well under an lsb within each phase
 .options klu reltol=1e-3 trtol=20 chgtol=1e-13
-.tran 1n {tfirst + 5.6*tconv} 0 20n
+.tran 1n {tfirst + 5.6*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
 
 .control

@@ -13,7 +13,24 @@ quasi-radix is a 10-bit, 500 kS/s cyclic ADC for general-purpose microcontroller
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no part is drawn yet), from a `signoff sim` run of the bench named, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| DC code error after calibration | at most 2 LSB | ADC_TT | ADC_SH | ADC_SC | ADC_FC | adc_dc |
+| DC code error, uncalibrated (drawn radix 31/16) | printed | UNCAL_TT | UNCAL_SH | UNCAL_SC | UNCAL_FC | adc_dc |
+| Calibrated radix x | printed | RADIX_TT | RADIX_SH | RADIX_SC | RADIX_FC | adc_dc |
+| Analog power while converting | at most 3 mW at tt | POWER_TT | | | | adc_dc |
+| Residue settling error at 70 ns | at most 0.5 mV at slow_hot | | 0.168 mV | | | settle |
+| OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac |
+| Differential phase margin | at least 60 deg | 88.6 deg | 90.6 deg | 89.7 deg | 87.5 deg | ota_ac |
+| Common-mode loop phase margin | at least 45 deg | 91.3 deg | 90.9 deg | 90.3 deg | 91.7 deg | ota_ac |
+| Input-referred noise (estimate from .noise) | at most 200 uVrms at slow_hot | | 158 uVrms | | | noise |
+| OTA output common mode settled after start-up | at most 2 us | 1.00 us | 1.17 us | 1.00 us | 0.83 us | startup |
+| Comparator threshold error | at most 80 mV | 2.5 mV | 2.5 mV | 2.5 mV | 2.5 mV | comparator |
+| Smallest phase non-overlap at the switch gates | at least 1 ns | 1.67 ns | 2.67 ns | 2.09 ns | 1.10 ns | phases |
+
+The phase bench also passes at the two supply crossings: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V (2.33 ns) and ff, 125 C, AVDD 2.7 V, DVDD 1.32 V (1.42 ns). The real-number model, its linearity and SNDR rows, the agreement run, the logic bench, the reset test and the OpenROAD flow are not built yet, and stand in signoff/pending with every row that is not met.
 
 ## Ports
 

@@ -36,7 +36,7 @@ The comparator decides at the rising edge of ph1 and holds its decision in an SR
 
 ## Phases
 
-clockgen makes the phases at dvdd from CLK and the logic's controls, and one level_shifter a phase takes each of them to avdd with both polarities. p1 and p2 are the non-overlapping phases (2 ns gaps), with p1 high while CLK is high. p2e falls about 1 ns before p2 (bottom-plate sampling). While run is low, p1 is held high and p2 and p2e low, so the analog is static.
+clockgen makes the phases at dvdd from CLK and the logic's controls, and one level_shifter a phase takes each of them to avdd with both polarities. p1 and p2 are the non-overlapping phases (2 ns gaps), with p1 high while CLK is high. p2e falls about 1.5 ns before p2 (bottom-plate sampling), at least 1 ns at the switch gates at every corner. While run is low, p1 is held high and p2 and p2e low, so the analog is static.
 
 | Phase | Logic | Switches it closes |
 |---|---|---|

@@ -15,6 +15,16 @@ Each failure met while building the converter, with its cause and the fix now in
 | Two ports of a subcircuit could not be shorted (ibias to vbn) | a subcircuit cannot join two of its ports | a 300 ohm rppd ties them |
 | Noise run aborted | the input source had no AC value | AC value added, temperature taken through a B-source |
 
+## Switching
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Level shifter took 5.7 ns at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | the hv NMOS gives only about 35 uA/um at a 1.08 V gate against a 0.6/0.6 PMOS | 4 um pull-downs and 0.4/1 um pull-ups |
+| Non-overlap gap narrowed through the shifter | out and outb came from opposite latch nodes, so turn-on was fast and turn-off slow | both outputs from one latch node, so every turn-off is the fast edge |
+| No operating point for the clock generator at slow_cold | gmin and source stepping both fail | its benches use rshunt = 1e12 |
+| Comparator tripped at 297.5 mV instead of 250 mV | the latch fired two fast inverters after ph1, before the bottom plates had settled | three-stage long-channel clock delay, 247.5 mV |
+| Top-plate lead of 1.02 ns at fast_cold against 1 ns | too short a lead chain | two more delay cells, 1.10 ns |
+
 ## Logic
 
 | Failure | Cause | Fix |
@@ -34,4 +44,8 @@ Each failure met while building the converter, with its cause and the fix now in
 | adc_dc ran at 0.2 ns steps over 72 us | the transient's maximum step defaults to its print step | print step 1 ns, maximum step 5 ns; edges are still resolved by breakpoints |
 | adc_dc took 55 ms a time point | about 960 PSP transistors solved with the default sparse solver | KLU for the transient runs (not for .noise) |
 | settle_us read 20.5 us | round() does not exist in ngspice control code | floor(x + 0.5) |
+| settle read 59 mV of settling error and a 1.19 V residue for a 1 V one | the stage ran before the reference pin had charged (25 ohm into 100 nF), so the DAC step was 0.79 V and still rising | the stage benches hold the clock high for 22 us while the reference settles, 0.168 mV at slow_hot |
+| adc_dc stopped with 'timestep too small' during the supply ramp or the first clocked cycles at fast_cold and in two of four mismatch samples | reltol 1e-3 with the PSP models; the kit's MOS models stop this way easily | open: the next run uses reltol 1e-4 with itl4 = 40 |
+| rshunt with KLU stopped the transient silently at 1.27 us | the combination, seen once in adc_dc | rshunt is used only in the benches that run without KLU |
+| ngspice meas find rejected v(a,b) | meas takes a single vector | the difference is made with let first |
 | A meas in a loop printed every sample as a figure | meas echoes its result | interpolation onto a fixed grid, and raw records parsed by scripts/measure.tcl |
