@@ -82,7 +82,7 @@ run
 meas tran tcal when v(cal_done)=$&threshold rise=1
 meas tran tstart when v(xadc.samp_in)=$&threshold rise=1 td=$&tcal
 let schedule_error_ns = abs(tstart - tfirst)*1e9
-echo "schedule $&schedule_error_ns"
+echo "result_schedule $&schedule_error_ns"
 
 * each conversion's code arrives with the first valid after the next conversion has sampled
 let n = 0
@@ -97,11 +97,11 @@ while n < 5
   meas tran vin find v(diffin) at=$&tsample
   meas tran c find v(code) at=$&tread
   meas tran cu find v(uncal) at=$&tread
-  echo "conversion $&n $&vin $&c $&cu"
+  echo "result_conversion $&n $&vin $&c $&cu"
   let n = n + 1
 end
 meas tran x find v(radix) at=$&tread
-echo "radix $&x"
+echo "result_radix $&x"
 
 * analog power over the four conversions, from avdd and the reference
 let tp0 = tstart + tconv
@@ -110,6 +110,6 @@ meas tran iavdd avg i(vavdd) from=$&tp0 to=$&tp1
 meas tran avdd_volts avg v(avdd) from=$&tp0 to=$&tp1
 meas tran iref avg i(vavref) from=$&tp0 to=$&tp1
 meas tran vrefp_volts avg v(vrefp) from=$&tp0 to=$&tp1
-echo "supply $&iavdd $&avdd_volts $&iref $&vrefp_volts"
+echo "result_supply $&iavdd $&avdd_volts $&iref $&vrefp_volts"
 .endc
 .end

@@ -22,6 +22,6 @@ let tfinal = tend - 20n
 let residue = v(xanalog.outp) - v(xanalog.outn)
 meas tran v70 find residue at=$&t70
 meas tran vfinal find residue at=$&tfinal
-echo "residue $&v70 $&vfinal"
+echo "result_residue $&v70 $&vfinal"
 .endc
 .end

@@ -26,12 +26,12 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - serious
      - Shorting the Cs bottom plates for d = 0 leaves their common mode at VCM while d = +/-1 moves it to 0.5 V. With Cs P/N mismatch the step becomes a residue error at every change of d that the calibration cannot see.
      - d = 0 puts both Cs bottom plates on VMID = VREFP/2 (rppd divider with MIM decoupling), so the DAC common mode is 0.5 V for every decision.
-     - mdac_cm bench: summing-node common mode for d = -1, 0 and +1
+     - mdac_cm bench (row dac_common_mode): summing-node common mode for d = -1, 0 and +1; its run does not complete yet and is listed in signoff/pending
    * - R4
      - serious
      - adc_dc runs eight times (four corners, four mismatch samples) on all eight cores. If one run takes 10 to 30 minutes the whole of CI waits behind it.
      - One adc_dc run at tt is timed and recorded, the bench gets its minutes with margin, no planted fault aims at it, and the analog is static during the reference wait and the radix search.
-     - CI wall time and the adc_dc run time in the README
+     - CI wall time and the adc_dc run time in the README; the run time is not yet known, because no adc_dc run has finished (listed in signoff/pending)
    * - R5
      - serious
      - At slow_hot every cap_cmim is 10 % larger, so 0.55 mS of OTA transconductance leaves 0.84 mV of settling error at 70 ns against 0.5 mV.
@@ -51,14 +51,14 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - minor
      - Split Cs halves for d = 0 cannot be drawn with 15 units. 7 against 8 gives a DAC error of 1/15 V.
      - No split halves. d = 0 uses VMID (R3).
-     - settle and mdac_cm residues at d = 0
+     - mdac_cm residue at d = 0 (listed in signoff/pending with that run)
    * - B1
      - serious
      - The OTA inputs are never reset. After an over-range sample the OTA clips, its inputs end the conversion about 0.4 V apart and share that charge with array A in the next cycle 1, so the next code is off by about 40 LSB.
      - Both summing nodes are tied to VX in every phase 1, and so while the analog is idle.
-     - adc_dc converts an over-range input directly before -0.85 V
+     - adc_dc converts an over-range input directly before -0.85 V (row overrange_recovery); the run does not reach the conversions yet and is listed in signoff/pending
    * - B2
      - serious
      - The corners move AVDD and DVDD together, but the hardest case for the 1.2 V to 3.3 V level shifter is ss, -40 C, AVDD 3.6 V with DVDD 1.08 V. A shifter that sticks or skews its edges past the 2 ns non-overlap gap there fails inside the allowed supplies.
      - A phase bench drives the clock generator and every level shifter into transmission-gate loads at both supply crossings and checks switching and non-overlap at the switch gates.
-     - phases bench at the corners and at both supply crossings
+     - phases bench at the corners and at both supply crossings (rows phase_gap and phase_stuck with their crossing variants)

@@ -1,6 +1,7 @@
 namespace eval measure {}
 
 # lines of a run log that start with a key, split into words
+# keys start with result_ because ngspice also lists node names such as radix at the operating point
 proc measure::records {log key} {
     set found {}
     foreach line [split $log \n] {
@@ -55,14 +56,14 @@ proc measure::adc_dc {log} {
     if {[regexp -line {^error: (.*)$} $log -> reason]} {
         error "run reports: $reason"
     }
-    set schedule [measure::records $log schedule]
+    set schedule [measure::records $log result_schedule]
     if {[llength $schedule] != 1} {
         error "no schedule record"
     }
     if {[measure::number [lindex $schedule 0 0]] > 50.0} {
         error "the first conversion starts [lindex $schedule 0 0] ns away from the input steps"
     }
-    set conversions [measure::records $log conversion]
+    set conversions [measure::records $log result_conversion]
     if {[llength $conversions] != 5} {
         error "expected 5 conversion records, found [llength $conversions]"
     }
@@ -86,12 +87,12 @@ proc measure::adc_dc {log} {
     }
     lappend figures code_error_lsb [measure::code_error $calibrated]
     lappend figures code_error_uncal_lsb [measure::code_error $uncalibrated]
-    set radix [measure::records $log radix]
+    set radix [measure::records $log result_radix]
     if {[llength $radix] != 1} {
         error "no radix record"
     }
     lappend figures radix [measure::number [lindex $radix 0 0]]
-    set supply [measure::records $log supply]
+    set supply [measure::records $log result_supply]
     if {[llength $supply] != 1 || [llength [lindex $supply 0]] != 4} {
         error "no supply record"
     }
@@ -100,7 +101,7 @@ proc measure::adc_dc {log} {
 }
 
 proc measure::settle {log} {
-    set samples [measure::records $log residue]
+    set samples [measure::records $log result_residue]
     if {[llength $samples] != 1 || [llength [lindex $samples 0]] != 2} {
         error "no residue record"
     }

@@ -13,22 +13,24 @@ quasi-radix is a 10-bit, 500 kS/s cyclic ADC for general-purpose microcontroller
 
 ## Results
 
-Every figure below comes from the schematic (no part is drawn yet), from a `signoff sim` run of the bench named, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure below comes from the schematic (no part is drawn yet), from the `signoff run signoff/adc.toml` of this revision's CI script on a clean clone (2026-12-20), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| DC code error after calibration | at most 2 LSB | ADC_TT | ADC_SH | ADC_SC | ADC_FC | adc_dc |
-| DC code error, uncalibrated (drawn radix 31/16) | printed | UNCAL_TT | UNCAL_SH | UNCAL_SC | UNCAL_FC | adc_dc |
-| Calibrated radix x | printed | RADIX_TT | RADIX_SH | RADIX_SC | RADIX_FC | adc_dc |
-| Analog power while converting | at most 3 mW at tt | POWER_TT | | | | adc_dc |
-| Residue settling error at 70 ns | at most 0.5 mV at slow_hot | | 0.168 mV | | | settle |
+| DC code error after calibration | at most 2 LSB | stopped at 20 us | 114.8 LSB | 107.8 LSB | stopped at 1.1 us | adc_dc |
+| DC code error, uncalibrated (drawn radix 31/16) | printed | | 89.8 LSB | 83.8 LSB | | adc_dc |
+| Calibrated radix x | printed | | 0.560 (search bound) | 0.560 (search bound) | | adc_dc |
+| Analog power while converting | at most 3 mW at tt | stopped | 1.87 mW | 1.87 mW | | adc_dc |
+| Residue settling error at 70 ns (largest step, 1 V) | at most 0.5 mV at slow_hot | | 0.168 mV | | | settle |
 | OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac |
 | Differential phase margin | at least 60 deg | 88.6 deg | 90.6 deg | 89.7 deg | 87.5 deg | ota_ac |
 | Common-mode loop phase margin | at least 45 deg | 91.3 deg | 90.9 deg | 90.3 deg | 91.7 deg | ota_ac |
 | Input-referred noise (estimate from .noise) | at most 200 uVrms at slow_hot | | 158 uVrms | | | noise |
 | OTA output common mode settled after start-up | at most 2 us | 1.00 us | 1.17 us | 1.00 us | 0.83 us | startup |
 | Comparator threshold error | at most 80 mV | 2.5 mV | 2.5 mV | 2.5 mV | 2.5 mV | comparator |
-| Smallest phase non-overlap at the switch gates | at least 1 ns | 1.67 ns | 2.67 ns | 2.09 ns | 1.10 ns | phases |
+| Smallest phase non-overlap at the switch gates | at least 1 ns | 1.67 ns | 2.67 ns | 2.30 ns | 1.10 ns | phases |
+
+The whole converter runs from power-up through calibration, radix search and all five conversions at slow_hot and slow_cold (about 50 minutes a run), but it does not convert right yet: the radix search ends at its upper bound and the codes are compressed towards the top of the range (+0.9 V codes as 858 at slow_hot, ideal 972.8). At tt, at fast_cold and in the four mismatch samples the run stops with 'timestep too small'. Both are open and listed in signoff/pending and doc/failures.md. The slow_hot and slow_cold figures above were computed by scripts/measure.tcl from the logs of that CI run, whose own post step could not read them because of the record-name clash fixed since.
 
 The phase bench also passes at the two supply crossings: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V (2.33 ns) and ff, 125 C, AVDD 2.7 V, DVDD 1.32 V (1.42 ns). The real-number model, its linearity and SNDR rows, the agreement run, the logic bench, the reset test and the OpenROAD flow are not built yet, and stand in signoff/pending with every row that is not met.
 
@@ -59,6 +61,10 @@ The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and 
 |---|---|
 | `make adc` | builds the logic and runs the whole ADC at the typical corner, printing the four codes, the calibrated radix and the uncalibrated codes |
 | `make check` | builds everything, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending (this is what .ci/run calls) |
+
+## Run time
+
+One adc_dc run (about 72 us of the whole converter, about 960 transistors, with the logic in d_cosim) took about 50 minutes at slow_hot and slow_cold in the CI run of this revision, with eight runs sharing eight cores. That is far over the 15 minutes aimed at, so the bench has 80 minutes. The CI script took CI_MINUTES minutes on a clean clone with eight cores.
 
 ## Repository
 

@@ -45,7 +45,9 @@ Each failure met while building the converter, with its cause and the fix now in
 | adc_dc took 55 ms a time point | about 960 PSP transistors solved with the default sparse solver | KLU for the transient runs (not for .noise) |
 | settle_us read 20.5 us | round() does not exist in ngspice control code | floor(x + 0.5) |
 | settle read 59 mV of settling error and a 1.19 V residue for a 1 V one | the stage ran before the reference pin had charged (25 ohm into 100 nF), so the DAC step was 0.79 V and still rising | the stage benches hold the clock high for 22 us while the reference settles, 0.168 mV at slow_hot |
-| adc_dc stopped with 'timestep too small' during the supply ramp or the first clocked cycles at fast_cold and in two of four mismatch samples | reltol 1e-3 with the PSP models; the kit's MOS models stop this way easily | open: the next run uses reltol 1e-4 with itl4 = 40 |
+| adc_dc stops with 'timestep too small': tt at 20.0 us (calibration), fast_cold at 1.12 us (supply ramp), the four mismatch samples between 3.3 and 4.0 us | not found yet; at fast_cold the stop stays at 1.12 us with reltol 1e-4, itl4 = 40 or 100 and gmin = 1e-11, so it is no tolerance matter there. The mismatch samples 1 and 2 ran past 4.3 us with reltol 1e-4, which costs about 1.7 times the run time. At fast_cold the run takes 5 ns steps up to the stop at AVDD of about 1.85 V, with the OTA outputs, the CMFB refresh node and the comparator plates moving, so the solution branch seems to end there rather than a step being too long. A 2 pF pin capacitance on ibias does not move it. mdac_cm stops the same way with trouble at the bias input node | open, listed in signoff/pending |
+| adc_dc at slow_hot and slow_cold converts compressed: +0.9 V codes as 858 and 865, +1.05 V as 919 and 923, the radix search ends at its upper bound 0.56 | not found yet; settle gives the right 1 V residue for a 1 V input with d = +1 at slow_hot, so the single stage is right in that case, and the fault lies in the cycles after it, the calibration jump or the sampling of large inputs | open, listed in signoff/pending |
+| adc_dc post step found no radix record | ngspice lists node values at the operating point, and the nodes radix and supply clashed with the record names | records start with result_ |
 | rshunt with KLU stopped the transient silently at 1.27 us | the combination, seen once in adc_dc | rshunt is used only in the benches that run without KLU |
 | ngspice meas find rejected v(a,b) | meas takes a single vector | the difference is made with let first |
 | A meas in a loop printed every sample as a figure | meas echoes its result | interpolation onto a fixed grid, and raw records parsed by scripts/measure.tcl |
