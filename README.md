@@ -75,5 +75,5 @@ One adc_dc run (about 72 us of the whole converter, about 960 transistors, with 
 | benches/ | ngspice testbenches, one a figure group |
 | scripts/ | measurement scripts that turn run logs into figures |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement scripts and of the logic |
+| tests/ | tests of the measurement scripts and of the logic, and the planted fault (tests/faults) |
 | doc/ | block reference, design review and design failures |

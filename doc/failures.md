@@ -47,6 +47,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | settle read 59 mV of settling error and a 1.19 V residue for a 1 V one | the stage ran before the reference pin had charged (25 ohm into 100 nF), so the DAC step was 0.79 V and still rising | the stage benches hold the clock high for 22 us while the reference settles, 0.168 mV at slow_hot |
 | adc_dc stops with 'timestep too small': tt at 20.0 us (calibration), fast_cold at 1.12 us (supply ramp), the four mismatch samples between 3.3 and 4.0 us | not found yet; at fast_cold the stop stays at 1.12 us with reltol 1e-4, itl4 = 40 or 100 and gmin = 1e-11, so it is no tolerance matter there. The mismatch samples 1 and 2 ran past 4.3 us with reltol 1e-4, which costs about 1.7 times the run time. At fast_cold the run takes 5 ns steps up to the stop at AVDD of about 1.85 V, with the OTA outputs, the CMFB refresh node and the comparator plates moving, so the solution branch seems to end there rather than a step being too long. A 2 pF pin capacitance on ibias does not move it. mdac_cm stops the same way with trouble at the bias input node | open, listed in signoff/pending |
 | adc_dc at slow_hot and slow_cold converts compressed: +0.9 V codes as 858 and 865, +1.05 V as 919 and 923, the radix search ends at its upper bound 0.56 | not found yet; settle gives the right 1 V residue for a 1 V input with d = +1 at slow_hot, so the single stage is right in that case, and the fault lies in the cycles after it, the calibration jump or the sampling of large inputs | open, listed in signoff/pending |
+| The first planted fault (array A's feedback switches at 1.2u instead of 12u) did not move the settling error: 0.001 mV at slow_hot against 0.168 mV without it | with the slower loop the residue happened to sit closer to its final value at 70 ns; sign-off flagged it only as a figure that looks printed in the wrong unit | replaced by a fault that moves its row for real: the vbnc replica resistor at 9.4u instead of 94u, which drops the OTA gain to about 31 dB at every corner (ota_ac) |
 | adc_dc post step found no radix record | ngspice lists node values at the operating point, and the nodes radix and supply clashed with the record names | records start with result_ |
 | rshunt with KLU stopped the transient silently at 1.27 us | the combination, seen once in adc_dc | rshunt is used only in the benches that run without KLU |
 | ngspice meas find rejected v(a,b) | meas takes a single vector | the difference is made with let first |
