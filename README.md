@@ -64,7 +64,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and 
 
 ## Run time
 
-One adc_dc run (about 72 us of the whole converter, about 960 transistors, with the logic in d_cosim) took about 50 minutes at slow_hot and slow_cold in the CI run of this revision, with eight runs sharing eight cores. That is far over the 15 minutes aimed at, so the bench has 80 minutes. The CI script took 48 minutes on a clean clone with eight cores, of which 38 went to the benches at their corners and 10 to the planted fault, which now runs the quick ota_ac bench instead.
+One adc_dc run (about 72 us of the whole converter, about 960 transistors, with the logic in d_cosim) took about 50 minutes at slow_hot and slow_cold in the CI run of this revision, with eight runs sharing eight cores. That is far over the 15 minutes aimed at, so the bench has 80 minutes. The CI script took 43 minutes on a clean clone with eight cores, almost all of it in the benches at their corners; the planted fault reruns only ota_ac and takes seconds.
 
 ## Repository
 
