@@ -27,7 +27,7 @@ xcaps1 0 at_p1 at_n1 asb_p1 asb_n1 afb_p1 afb_n1 bt_p1 bt_n1 bsb_p1 bsb_n1 bfb_p
 xsw1 avdd 0 inp inn vcm vx vrefp vmid sump1 sumn1 outp1 outn1 at_p1 at_n1 asb_p1 asb_n1 afb_p1 afb_n1
 + bt_p1 bt_n1 bsb_p1 bsb_n1 bfb_p1 bfb_n1
 + lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi
-+ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi mdac_switches
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo mdac_switches
 rsum1p sump1 vx 1meg
 rsum1n sumn1 vx 1meg
 rout1p outp1 vcm 1meg
@@ -43,7 +43,7 @@ cwsumn sumn 0 10f
 xsw avdd 0 inp inn vcm vx vrefp vmid sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n
 + bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi hi lo
-+ hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi mdac_switches
++ hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi mdac_switches
 xcmpp outp 0 cap_cmim w=8.1u l=8.1u
 xcmpn outn 0 cap_cmim w=8.1u l=8.1u
 

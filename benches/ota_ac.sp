@@ -28,7 +28,7 @@ cwsumn sumn 0 10f
 xsw avdd 0 inp inn vcm vx vrefp vmid swp swn outp outn at_p at_n asb_p asb_n afb_p afb_n
 + bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi hi lo
-+ hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi mdac_switches
++ hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi mdac_switches
 vinp inp 0 {vdd/2}
 vinn inn 0 {vdd/2}
 

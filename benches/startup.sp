@@ -43,7 +43,7 @@ xcore avdd 0 sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb
 xsw avdd 0 inp inn vcm vx vrefp vmid sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n
 + bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + p1 p1b p1 p1b p2 p2b lo hi p1 p1b lo hi p2 p2b lo hi lo hi p2 p2b
-+ p2e p2eb lo hi lo hi p2 p2b lo hi lo hi lo hi lo hi mdac_switches
++ p2e p2eb lo hi lo hi p2 p2b lo hi lo hi lo hi lo hi lo hi mdac_switches
 xcmpp outp 0 cap_cmim w=8.1u l=8.1u
 xcmpn outn 0 cap_cmim w=8.1u l=8.1u
 

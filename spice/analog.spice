@@ -20,7 +20,7 @@ xswitch avdd avss inp inn vcm vx vrefp vmid sump sumn outp outn
 + at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + ph1 ph1b a_top a_topb a_sum a_sumb a_in a_inb a_vcm a_vcmb a_res a_resb a_fb a_fbb
 + a_dp a_dpb a_dn a_dnb a_dz a_dzb b_top b_topb b_sum b_sumb b_vcm b_vcmb b_res b_resb
-+ b_fb b_fbb b_dp b_dpb b_dn b_dnb b_dz b_dzb mdac_switches
++ b_fb b_fbb b_dp b_dpb b_dn b_dnb b_dz b_dzb cin cinb mdac_switches
 
 * sub-adc, the low comparator has its inputs swapped
 xhigh avdd avss inp inn outp outn vrefp vcm hi_a hi_ab ph1 ph1b ph2e ph2eb cin cinb cres cresb comparator

@@ -7,13 +7,18 @@ xp a off b avdd sg13_hv_pmos w={wp} l=0.4u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+
 + at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + ph1 ph1b a_top a_topb a_sum a_sumb a_in a_inb a_vcm a_vcmb a_res a_resb a_fb a_fbb
 + a_dp a_dpb a_dn a_dnb a_dz a_dzb b_top b_topb b_sum b_sumb b_vcm b_vcmb b_res b_resb
-+ b_fb b_fbb b_dp b_dpb b_dn b_dnb b_dz b_dzb
++ b_fb b_fbb b_dp b_dpb b_dn b_dnb b_dz b_dzb cin cinb
 
 * phase 1 rest state
 * output short is narrow: the amplify phase starts from zero anyway, it only has to win over the cmfb
 xshort outp outn ph1 ph1b avdd avss mdac_tgate wn=4u wp=8u
 xsump sump vx ph1 ph1b avdd avss mdac_tgate wn=2u wp=4u
 xsumn sumn vx ph1 ph1b avdd avss mdac_tgate wn=2u wp=4u
+
+* cycle 0 phase 2 holds the same state, because no array is in feedback then
+xshort0 outp outn cin cinb avdd avss mdac_tgate wn=4u wp=8u
+xsump0 sump vx cin cinb avdd avss mdac_tgate wn=2u wp=4u
+xsumn0 sumn vx cin cinb avdd avss mdac_tgate wn=2u wp=4u
 
 * array a top plates
 * summing, feedback and residue switches sit inside the amplify loop: 12u/24u keeps them near 600 ohm at slow_hot
