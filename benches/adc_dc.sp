@@ -6,9 +6,9 @@ whole converter from power-up: calibration, radix search and four dc conversions
 .param tramp=2u
 .param tclock=2.5u
 .param trst=3.05u
-* cycle 0 of the first conversion after calibration is the logic's clock edge 313 after reset
+* cycle 0 of the first conversion after calibration is the logic's clock edge 265 after reset
 * (edge 4 of the clock); the input steps assume it and the run checks it
-.param tfirst={tclock + (4 + 313)*tclk}
+.param tfirst={tclock + (4 + 265)*tclk}
 .param tconv={12*tclk}
 
 * supplies and reference ramped together from zero
@@ -66,23 +66,27 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 
 .csparam tfirst={tfirst}
 .csparam tconv={tconv}
+.csparam tclk={tclk}
 .csparam supply_volts={vdd}
 .csparam threshold={dvdd/2}
 
-* klu, reltol 1e-3 and a looser truncation tolerance cut this long run from over 60 to about
-* 40 minutes; the residues still settle to well under an lsb within each phase
-.options klu reltol=1e-3 trtol=20 chgtol=1e-13
-.tran 1n {tfirst + 5.6*tconv} 0 5n
-.save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
+.options klu
+.tran 1n {tfirst + 5.6*tconv} 0 20n
+.save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) v(xadc.cal) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
+.save v(xadc.xanalog.outp) v(xadc.xanalog.outn) v(xadc.hi) v(xadc.lo) v(xadc.force) v(xadc.force_hi)
 
 .control
+set xtrtol=7
 run
 
 * schedule check: the first conversion after calibration must start where the input steps assume
+* samp_in and cal_done rise on the same clock edge, so the search starts half a cycle before it
 meas tran tcal when v(cal_done)=$&threshold rise=1
-meas tran tstart when v(xadc.samp_in)=$&threshold rise=1 td=$&tcal
+let tsearch = tcal - tclk/2
+meas tran tstart when v(xadc.samp_in)=$&threshold rise=1 td=$&tsearch
 let schedule_error_ns = abs(tstart - tfirst)*1e9
 echo "result_schedule $&schedule_error_ns"
+echo "result_threshold $&threshold"
 
 * each conversion's code arrives with the first valid after the next conversion has sampled
 let n = 0
@@ -102,6 +106,38 @@ while n < 5
 end
 meas tran x find v(radix) at=$&tread
 echo "result_radix $&x"
+
+* residues and decisions of every cycle: two calibration conversions, then the five above
+meas tran tcalibrate when v(xadc.cal)=$&threshold rise=1
+let n = 0
+while n < 7
+  if n < 2
+    let tbegin = tcalibrate + n*tconv
+  else
+    let tbegin = tstart + (n - 2)*tconv
+  end
+  if n < 2
+    echo "result_input $&n 0"
+  else
+    let tinput = tbegin + tclk - 3n
+    meas tran vsampled find v(diffin) at=$&tinput
+    echo "result_input $&n $&vsampled"
+  end
+  let k = 1
+  while k < 12
+    let tresidue = tbegin + (k + 1)*tclk - 3n
+    let tdecision = tbegin + (k + 0.5)*tclk - 2n
+    let residue = v(xadc.xanalog.outp) - v(xadc.xanalog.outn)
+    meas tran r find residue at=$&tresidue
+    meas tran h find v(xadc.hi) at=$&tdecision
+    meas tran l find v(xadc.lo) at=$&tdecision
+    meas tran f find v(xadc.force) at=$&tdecision
+    meas tran fh find v(xadc.force_hi) at=$&tdecision
+    echo "result_cycle $&n $&k $&r $&h $&l $&f $&fh"
+    let k = k + 1
+  end
+  let n = n + 1
+end
 
 * analog power over the four conversions, from avdd and the reference
 let tp0 = tstart + tconv

@@ -24,7 +24,7 @@ module adc_logic (
 
   localparam int WAIT_CYCLES = 96;
   localparam int WARM_CYCLES = 16;
-  localparam int EVALUATIONS = 16;
+  localparam int EVALUATIONS = 12;
 
   // radix limits and drawn radix 16/31, as 18-bit fractions
   localparam logic [17:0] RADIX_LOW = 18'd125829;

@@ -40,6 +40,19 @@ proc measure::code_error {conversions} {
     return $worst
 }
 
+# mean signed code error, the converter's offset in lsb
+proc measure::offset {conversions} {
+    if {[llength $conversions] == 0} {
+        error "no conversions"
+    }
+    set total 0.0
+    foreach conversion $conversions {
+        lassign $conversion vin code
+        set total [expr {$total + [measure::number $code] - [measure::ideal_code [measure::number $vin]]}]
+    }
+    return [expr {$total / [llength $conversions]}]
+}
+
 proc measure::power_mw {avdd_current avdd_volts reference_current reference_volts} {
     foreach value [list $avdd_current $avdd_volts $reference_current $reference_volts] {
         measure::number $value
@@ -49,6 +62,75 @@ proc measure::power_mw {avdd_current avdd_volts reference_current reference_volt
 
 proc measure::settle_error_mv {at_70ns final} {
     return [expr {abs([measure::number $at_70ns] - [measure::number $final]) * 1e3}]
+}
+
+# decision as the dac took it: forced in cycle 1 of a calibration conversion, else the two comparators
+proc measure::decision {hi lo force force_hi threshold} {
+    foreach value [list $hi $lo $force $force_hi $threshold] {
+        measure::number $value
+    }
+    if {$force > $threshold} {
+        return [expr {$force_hi > $threshold ? 1 : -1}]
+    }
+    set high [expr {$hi > $threshold}]
+    set low [expr {$lo > $threshold}]
+    if {$high && $low} {
+        return both
+    }
+    return [expr {$high - $low}]
+}
+
+# residue of cycle k at the ota outputs from the previous one; array b (even k) amplifies crossed
+proc measure::ideal_residue {previous decision cycle gain step} {
+    set residue [expr {$gain * $previous - $decision * $step}]
+    if {$cycle % 2 == 0} {
+        set residue [expr {-$residue}]
+    }
+    return $residue
+}
+
+# Each cycle is held to the ideal stage driven by the measured previous residue and the decision
+# the dac really took, so one bad cycle shows as itself and is not multiplied along the chain.
+# A decision counts as wrong only where the previous residue is more than 80 mV from a threshold.
+proc measure::stage_chain {inputs cycles vref threshold} {
+    set gain [expr {31.0 / 16.0}]
+    set step [expr {($gain - 1.0) * $vref}]
+    set trip [expr {$vref / 4.0}]
+    set worst 0.0
+    set decision_errors 0
+    set first {}
+    set table {}
+    foreach {conversion vin} $inputs {
+        set previous [measure::number $vin]
+        for {set k 1} {$k <= 11} {incr k} {
+            if {![dict exists $cycles $conversion $k]} {
+                error "no cycle record for conversion $conversion, cycle $k"
+            }
+            lassign [dict get $cycles $conversion $k] residue hi lo force force_hi
+            set residue [measure::number $residue]
+            set taken [measure::decision $hi $lo $force $force_hi $threshold]
+            set forced [expr {$force > $threshold}]
+            set expected [expr {$previous > $trip ? 1 : ($previous < -$trip ? -1 : 0)}]
+            set margin [expr {min(abs($previous - $trip), abs($previous + $trip))}]
+            if {$taken eq "both" || (!$forced && $taken != $expected && $margin > 0.08)} {
+                incr decision_errors
+            }
+            if {$taken eq "both"} {
+                set taken 0
+            }
+            set ideal [measure::ideal_residue $previous $taken $k $gain $step]
+            set error [expr {abs($residue - $ideal) * 1e3}]
+            if {$error > $worst} {
+                set worst $error
+            }
+            if {$k == 1} {
+                dict set first $conversion $residue
+            }
+            lappend table [format "%d %2d %+d %+.5f %+.5f %.3f" $conversion $k $taken $residue $ideal $error]
+            set previous $residue
+        }
+    }
+    return [list stage_error_mv $worst decision_errors $decision_errors first_residues $first table $table]
 }
 
 # figures of the whole-converter run: the first conversion is over range, the next four are judged
@@ -86,6 +168,7 @@ proc measure::adc_dc {log} {
         lappend uncalibrated [list $vin $uncal]
     }
     lappend figures code_error_lsb [measure::code_error $calibrated]
+    lappend figures offset_lsb [measure::offset $calibrated]
     lappend figures code_error_uncal_lsb [measure::code_error $uncalibrated]
     set radix [measure::records $log result_radix]
     if {[llength $radix] != 1} {
@@ -97,6 +180,35 @@ proc measure::adc_dc {log} {
         error "no supply record"
     }
     lappend figures analog_power_mw [measure::power_mw {*}[lindex $supply 0]]
+
+    # stage residues: conversions 0 and 1 calibrate with the input shorted, 2 to 6 are the ones above
+    set inputs {}
+    foreach record [measure::records $log result_input] {
+        if {[llength $record] != 2} {
+            error "garbled input record: $record"
+        }
+        lappend inputs {*}$record
+    }
+    if {[llength $inputs] != 14} {
+        error "expected 7 input records, found [expr {[llength $inputs] / 2}]"
+    }
+    set cycles {}
+    foreach record [measure::records $log result_cycle] {
+        if {[llength $record] != 7} {
+            error "garbled cycle record: $record"
+        }
+        dict set cycles [lindex $record 0] [lindex $record 1] [lrange $record 2 end]
+    }
+    set threshold [measure::records $log result_threshold]
+    if {[llength $threshold] != 1} {
+        error "no threshold record"
+    }
+    set chain [measure::stage_chain $inputs $cycles [lindex $supply 0 3] [lindex $threshold 0 0]]
+    lappend figures stage_error_mv [dict get $chain stage_error_mv]
+    lappend figures decision_errors [dict get $chain decision_errors]
+    lappend figures calibration_residue_low_v [dict get $chain first_residues 0]
+    lappend figures calibration_residue_high_v [dict get $chain first_residues 1]
+    variable residue_table [dict get $chain table]
     return $figures
 }
 

@@ -10,6 +10,61 @@ proc case_log {name} {
     return $text
 }
 
+# cycle records of an ideal stage at G = 31/16 and vref = 1 V, with optional errors added to a
+# cycle's residue; decisions are written as 1.2 V logic levels
+proc chain_records {conversion vin {force 0} {errors {}}} {
+    set records {}
+    set previous $vin
+    for {set k 1} {$k <= 11} {incr k} {
+        set forced [expr {$k == 1 && $force != 0}]
+        if {$forced} {
+            set d $force
+        } else {
+            set d [expr {$previous > 0.25 ? 1 : ($previous < -0.25 ? -1 : 0)}]
+        }
+        set residue [expr {1.9375 * $previous - $d * 0.9375}]
+        if {$k % 2 == 0} {
+            set residue [expr {-$residue}]
+        }
+        if {[dict exists $errors $k]} {
+            set residue [expr {$residue + [dict get $errors $k]}]
+        }
+        set hi [expr {!$forced && $d == 1 ? 1.2 : 0}]
+        set lo [expr {!$forced && $d == -1 ? 1.2 : 0}]
+        set force_level [expr {$forced ? 1.2 : 0}]
+        set force_hi [expr {$forced && $d == 1 ? 1.2 : 0}]
+        lappend records [list $residue $hi $lo $force_level $force_hi]
+        set previous $residue
+    }
+    return $records
+}
+
+proc cycle_dict {conversions} {
+    set cycles {}
+    foreach {conversion records} $conversions {
+        set k 0
+        foreach record $records {
+            dict set cycles $conversion [incr k] $record
+        }
+    }
+    return $cycles
+}
+
+# the known run with the cycle records of an ideal stage appended
+proc run_with_cycles {} {
+    set log "[case_log adc_dc_run.log]result_threshold 0.6\n"
+    set inputs {0 0 1 0 2 1.05 3 -0.85 4 -0.2 5 0.3 6 0.9}
+    foreach {conversion vin} $inputs {
+        append log "result_input $conversion $vin\n"
+        set force [expr {$conversion == 0 ? -1 : ($conversion == 1 ? 1 : 0)}]
+        set k 0
+        foreach record [chain_records $conversion $vin $force] {
+            append log "result_cycle $conversion [incr k] $record\n"
+        }
+    }
+    return $log
+}
+
 test ideal-code-1 {full scale and midscale} -body {
     list [measure::ideal_code 0] [measure::ideal_code 0.9] [measure::ideal_code -1.0]
 } -result {512.0 972.8 0.0}
@@ -43,11 +98,83 @@ test settle-1 {settling error in mV, either side of the final value} -body {
 } -result {0.490 0.490}
 
 test adc-dc-1 {figures of a known run} -body {
-    set figures [measure::adc_dc [case_log adc_dc_run.log]]
+    set figures [measure::adc_dc [run_with_cycles]]
     list [dict get $figures overrange_code] [dict get $figures code_1] [dict get $figures code_4] \
         [format %.1f [dict get $figures code_error_lsb]] [format %.1f [dict get $figures code_error_uncal_lsb]] \
-        [dict get $figures radix] [format %.3f [dict get $figures analog_power_mw]]
-} -result {1023 77 973 0.6 9.2 0.516113 2.485}
+        [dict get $figures radix] [format %.3f [dict get $figures analog_power_mw]] \
+        [format %.2f [dict get $figures offset_lsb]] [format %.3f [dict get $figures stage_error_mv]] \
+        [dict get $figures decision_errors] [format %.4f [dict get $figures calibration_residue_low_v]] \
+        [format %.4f [dict get $figures calibration_residue_high_v]]
+} -result {1023 77 973 0.6 9.2 0.516113 2.485 0.05 0.000 0 0.9375 -0.9375}
+
+test adc-dc-7 {a missing cycle record fails} -body {
+    set log [run_with_cycles]
+    regsub -line {^result_cycle 4 7 .*$} $log {} log
+    measure::adc_dc $log
+} -returnCodes error -result {no cycle record for conversion 4, cycle 7}
+
+test adc-dc-8 {a garbled cycle record fails} -body {
+    set log [run_with_cycles]
+    regsub -line {^(result_cycle 5 3 \S+) \S+} $log {\1} log
+    measure::adc_dc $log
+} -returnCodes error -match glob -result {garbled cycle record: 5 3*}
+
+test adc-dc-9 {a run without cycle records fails} -body {
+    measure::adc_dc "[case_log adc_dc_run.log]result_threshold 0.6\n"
+} -returnCodes error -result {expected 7 input records, found 0}
+
+test offset-1 {signed mean, codes above and below ideal} -body {
+    list [format %.2f [measure::offset {{0.3 667} {0.9 974}}]] [format %.2f [measure::offset {{0.3 664} {-0.2 409}}]]
+} -result {1.30 -1.10}
+
+test stage-chain-1 {first two cycles of a known conversion} -body {
+    set chain [measure::stage_chain {0 0.3} [cycle_dict [list 0 [chain_records 0 0.3]]] 1.0 0.6]
+    lrange [dict get $chain table] 0 1
+} -result {{0  1 +1 -0.35625 -0.35625 0.000} {0  2 -1 -0.24727 -0.24727 0.000}}
+
+test stage-chain-2 {worst cycle error, larger one last} -body {
+    set cycles [cycle_dict [list 0 [chain_records 0 0.3 0 {2 0.002 5 -0.003}]]]
+    format %.3f [dict get [measure::stage_chain {0 0.3} $cycles 1.0 0.6] stage_error_mv]
+} -result 3.000
+
+test stage-chain-3 {worst cycle error, larger one first} -body {
+    set cycles [cycle_dict [list 0 [chain_records 0 0.3 0 {2 0.003 5 -0.002}]]]
+    format %.3f [dict get [measure::stage_chain {0 0.3} $cycles 1.0 0.6] stage_error_mv]
+} -result 3.000
+
+test stage-chain-4 {array b not crossed shows in the first b cycle} -body {
+    set records [chain_records 0 0.3]
+    lset records 1 0 [expr {-[lindex $records 1 0]}]
+    set chain [measure::stage_chain {0 0.3} [cycle_dict [list 0 $records]] 1.0 0.6]
+    list [lindex [dict get $chain table] 0 5] [lindex [dict get $chain table] 1 5]
+} -result {0.000 494.531}
+
+test stage-chain-5 {a half-size dac step is caught} -body {
+    set chain [measure::stage_chain {0 0.3} [cycle_dict [list 0 [chain_records 0 0.3]]] 2.0 0.6]
+    expr {[dict get $chain stage_error_mv] > 400}
+} -result 1
+
+test stage-chain-6 {a wrong decision far from a threshold counts, one near it does not} -body {
+    set far [chain_records 0 0.9]
+    lset far 0 1 0
+    set near [chain_records 1 0.26]
+    lset near 0 1 0
+    set chain [measure::stage_chain {0 0.9 1 0.26} [cycle_dict [list 0 $far 1 $near]] 1.0 0.6]
+    dict get $chain decision_errors
+} -result 1
+
+test stage-chain-7 {both comparators high counts as a decision error} -body {
+    set records [chain_records 0 0.3]
+    lset records 3 2 1.2
+    lset records 3 1 1.2
+    dict get [measure::stage_chain {0 0.3} [cycle_dict [list 0 $records]] 1.0 0.6] decision_errors
+} -result 1
+
+test decision-1 {forced, comparators and garbled levels} -body {
+    list [measure::decision 0 0 1.2 0 0.6] [measure::decision 0 0 1.2 1.2 0.6] [measure::decision 1.2 0 0 0 0.6] \
+        [measure::decision 0 1.2 0 0 0.6] [measure::decision 0 0 0 0 0.6] \
+        [catch {measure::decision 0 x 0 0 0.6}]
+} -result {-1 1 1 -1 0 1}
 
 test adc-dc-2 {garbled conversion fails} -body {
     measure::adc_dc [case_log adc_dc_garbled.log]

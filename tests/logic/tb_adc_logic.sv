@@ -170,10 +170,43 @@ module tb_adc_logic;
           $sformatf("x %.6f, 1/G %.6f", x, expected));
   endtask
 
+  // d12 of the ideal chain, as the comparators take it in the next cycle 0
+  function automatic int ideal_d12(input real voltage);
+    real residue, step;
+    int d;
+
+    step = (gain - 1.0) * VREF;
+    residue = voltage;
+    for (int k = 1; k <= 12; k++) begin
+      d = (residue > THRESHOLD + comparator_offset) ? 1 : (residue < -THRESHOLD + comparator_offset) ? -1 : 0;
+      if (k == 12) return d;
+      residue = gain * residue - d * step;
+      if (k % 2 == 0) residue = -residue;
+    end
+    return 0;
+  endfunction
+
+  // d12 is read in the next conversion's cycle 0, so two conversions in a row must agree
+  task automatic check_back_to_back(input real voltage);
+    bit first, second, third;
+    int code_second;
+
+    wait_valid(first);
+    vin = voltage;
+    wait_valid(second);
+    wait_valid(third);
+    code_second = int'(code);
+    wait_valid(third);
+    check($sformatf("back to back at %+.4f V, d12 %0d", voltage, ideal_d12(voltage)),
+          first && second && third && ideal_d12(voltage) != 0 && int'(code) == code_second
+          && int'(code) - (voltage / LSB + 512.0) <= 1.0 && (voltage / LSB + 512.0) - int'(code) <= 1.0,
+          $sformatf("codes %0d and %0d, ideal %.1f", code_second, code, voltage / LSB + 512.0));
+  endtask
+
   // control sequence from reset, cycle m starting at the m-th rising edge
   localparam int CAL_START = 96;
   localparam int TAIL = CAL_START + 24;
-  localparam int CONVERT_START = TAIL + 1 + 16 * 12;
+  localparam int CONVERT_START = TAIL + 1 + 12 * 12;
 
   function automatic logic [8:0] expected_controls(int m);
     int c;
@@ -280,6 +313,8 @@ module tb_adc_logic;
     check_code("over-range", 1.05, 1'b0);
     check_code("over-range", -1.05, 1'b0);
     check_code("after over-range", 0.3, 1'b0);
+    check_back_to_back(0.1234);
+    check_back_to_back(-0.4325);
 
     power_up(1.925, 0.0, "low gain");
     check_radix("low gain", 3e-4);
