@@ -1,6 +1,6 @@
 LOGIC_SOURCES := rtl/adc_logic_cosim.sv rtl/adc_logic.sv
 
-.PHONY: all logic test test-logic adc signoff check
+.PHONY: all logic test test-logic adc signoff check layout png
 
 all: logic
 
@@ -28,12 +28,31 @@ test-logic:
 test: test-logic
 	tclsh tests/all.tcl
 
-adc: logic
+adc: logic layout
 	signoff sim signoff/adc.toml adc_dc --corner tt
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/core.toml
 	signoff run signoff/adc.toml
 
 check: logic test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+# magic exits 0 even when the script fails, so the log is checked as well
+build/layout/core.gds: scripts/layout/core.tcl spice/core.spice
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout/core.tcl < /dev/null > build/layout.log 2>&1
+	! grep -q '^Error' build/layout.log
+	test -s $@
+
+png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds scripts/layout/png.py
+	klayout -zz -rd gds=build/layout/core.gds -rd png=$@ -r scripts/layout/png.py

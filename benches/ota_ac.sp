@@ -21,8 +21,27 @@ rctllo lo 0 50
 xota avdd 0 sumn sump outp outn cmota vbp vbpc vbnc vbn ota
 xcmfb avdd 0 outp outn cmctl vcm vcmbias lo hi hi lo cmfb
 xcaps 0 at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n mdac_caps
-cwsump sump 0 10f
-cwsumn sumn 0 10f
+* wire loads of the drawn core, from its extraction (build/signoff/core), lumped to ground
+cwsump sump 0 33f
+cwsumn sumn 0 33f
+cwoutp outp 0 38f
+cwoutn outn 0 37f
+cwcmctl cmctl 0 85f
+cwatp at_p 0 71f
+cwatn at_n 0 82f
+cwbtp bt_p 0 82f
+cwbtn bt_n 0 63f
+cwasbp asb_p 0 102f
+cwasbn asb_n 0 108f
+cwafbp afb_p 0 108f
+cwafbn afb_n 0 114f
+cwbsbp bsb_p 0 108f
+cwbsbn bsb_n 0 108f
+cwbfbp bfb_p 0 113f
+cwbfbn bfb_n 0 109f
+cwfoldp xota.foldp 0 49f
+cwfoldn xota.foldn 0 49f
+cwtail xota.tail 0 81f
 
 * switches in the amplify-a state, array b sampling the outputs
 xsw avdd 0 inp inn vcm vx vrefp vmid swp swn outp outn at_p at_n asb_p asb_n afb_p afb_n

@@ -39,7 +39,7 @@ rinn insrc inn 100
 
 * every cycle: a resets in phase 1 and amplifies with d = 0, b samples the residue
 xcore avdd 0 sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
-+ vbp vbpc vbnc vbn vcm vcmbias p1 p1b p2 p2b core
++ vbp vbpc vbnc vbn vcm vcmbias p1 p1b p2 p2b cmctl core
 xsw avdd 0 inp inn vcm vx vrefp vmid sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n
 + bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + p1 p1b p1 p1b p2 p2b lo hi p1 p1b lo hi p2 p2b lo hi lo hi p2 p2b

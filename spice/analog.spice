@@ -14,7 +14,7 @@ xbias avdd avss ibias vrefp vbp vbpc vbnc vbn vcmbias vcm vx vmid bias
 
 * ota, cmfb and arrays
 xcore avdd avss sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
-+ vbp vbpc vbnc vbn vcm vcmbias ph1 ph1b ph2 ph2b core
++ vbp vbpc vbnc vbn vcm vcmbias ph1 ph1b ph2 ph2b cmctl core
 
 xswitch avdd avss inp inn vcm vx vrefp vmid sump sumn outp outn
 + at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n

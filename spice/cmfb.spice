@@ -25,10 +25,4 @@ xs3n rbn outn ph2 ph2b avdd avss cmfb_tgate
 xs4p rtp cmctl ph2 ph2b avdd avss cmfb_tgate
 xs4n rtn cmctl ph2 ph2b avdd avss cmfb_tgate
 
-* wire loads
-cwcmctl cmctl avss 5f
-cwrtp rtp avss 2f
-cwrtn rtn avss 2f
-cwrbp rbp avss 2f
-cwrbn rbn avss 2f
 .ends cmfb

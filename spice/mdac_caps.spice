@@ -132,17 +132,4 @@ xcbfn13 bt_n bfb_n cap_cmim w=5.15u l=5.15u
 xcbfn14 bt_n bfb_n cap_cmim w=5.15u l=5.15u
 xcbfn15 bt_n bfb_n cap_cmim w=5.15u l=5.15u
 
-* wire loads
-cwatp at_p avss 15f
-cwasbp asb_p avss 20f
-cwafbp afb_p avss 20f
-cwatn at_n avss 15f
-cwasbn asb_n avss 20f
-cwafbn afb_n avss 20f
-cwbtp bt_p avss 15f
-cwbsbp bsb_p avss 20f
-cwbfbp bfb_p avss 20f
-cwbtn bt_n avss 15f
-cwbsbn bsb_n avss 20f
-cwbfbn bfb_n avss 20f
 .ends mdac_caps

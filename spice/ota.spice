@@ -27,12 +27,4 @@ xcaspn outn vbpc srcn avdd sg13_hv_pmos w=80u l=0.5u ng=4 as=27.2p ad=27.2p ps=1
 xloadp srcp cmctl avdd avdd sg13_hv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=161u pd=161u
 xloadn srcn cmctl avdd avdd sg13_hv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=161u pd=161u
 
-* wire loads
-cwtail tail avss 10f
-cwfoldp foldp avss 8f
-cwfoldn foldn avss 8f
-cwsrcp srcp avss 5f
-cwsrcn srcn avss 5f
-cwoutp outp avss 10f
-cwoutn outn avss 10f
 .ends ota
