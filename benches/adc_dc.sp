@@ -14,14 +14,18 @@ whole converter from power-up: calibration, radix search and four dc conversions
 * supplies and reference ramped together from zero
 vsupply supply 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
 rsupply supply avdd_pin 0.5
-csupply avdd_pin 0 100n
+* pin capacitors with their series resistance
+csupply avdd_pin avdd_esr 100n
+resr_avdd avdd_esr 0 20m
 vavdd avdd_pin avdd 0
 vlogic logic 0 pwl(0 0 0.1u 0 {0.1u+tramp} {dvdd})
 rlogic logic dvdd 0.5
-cdvdd dvdd 0 100n
+cdvdd dvdd dvdd_esr 100n
+resr_dvdd dvdd_esr 0 20m
 vref reference 0 pwl(0 0 0.1u 0 {0.1u+tramp} 1.0)
 rref reference vrefp_pin 25
-cref vrefp_pin 0 100n
+cref vrefp_pin vrefp_esr 100n
+resr_vrefp vrefp_esr 0 20m
 vavref vrefp_pin vrefp 0
 
 * bias current

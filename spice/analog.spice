@@ -3,6 +3,7 @@
 .include mdac_switches.spice
 .include comparator.spice
 .include level_shifter.spice
+.include level_shifter_hold.spice
 .include level_shifter_down.spice
 .include clockgen.spice
 
@@ -34,26 +35,27 @@ xclock dvdd dvss clk run samp_in cal amp_a amp_b force force_hi rst_a rst_b hi l
 + b_top_l b_sum_l b_vcm_l b_res_l b_fb_l b_dp_l b_dn_l b_dz_l clockgen
 
 * level shifters to avdd
-xshift_ph1 dvdd dvss avdd avss ph1_l ph1 ph1b level_shifter
-xshift_ph2 dvdd dvss avdd avss ph2_l ph2 ph2b level_shifter
-xshift_ph2e dvdd dvss avdd avss ph2e_l ph2e ph2eb level_shifter
-xshift_cin dvdd dvss avdd avss cin_l cin cinb level_shifter
-xshift_cres dvdd dvss avdd avss cres_l cres cresb level_shifter
-xshift_a_top dvdd dvss avdd avss a_top_l a_top a_topb level_shifter
-xshift_a_sum dvdd dvss avdd avss a_sum_l a_sum a_sumb level_shifter
-xshift_a_in dvdd dvss avdd avss a_in_l a_in a_inb level_shifter
-xshift_a_vcm dvdd dvss avdd avss a_vcm_l a_vcm a_vcmb level_shifter
-xshift_a_res dvdd dvss avdd avss a_res_l a_res a_resb level_shifter
-xshift_a_fb dvdd dvss avdd avss a_fb_l a_fb a_fbb level_shifter
-xshift_a_dp dvdd dvss avdd avss a_dp_l a_dp a_dpb level_shifter
-xshift_a_dn dvdd dvss avdd avss a_dn_l a_dn a_dnb level_shifter
-xshift_a_dz dvdd dvss avdd avss a_dz_l a_dz a_dzb level_shifter
-xshift_b_top dvdd dvss avdd avss b_top_l b_top b_topb level_shifter
-xshift_b_sum dvdd dvss avdd avss b_sum_l b_sum b_sumb level_shifter
-xshift_b_vcm dvdd dvss avdd avss b_vcm_l b_vcm b_vcmb level_shifter
-xshift_b_res dvdd dvss avdd avss b_res_l b_res b_resb level_shifter
-xshift_b_fb dvdd dvss avdd avss b_fb_l b_fb b_fbb level_shifter
-xshift_b_dp dvdd dvss avdd avss b_dp_l b_dp b_dpb level_shifter
-xshift_b_dn dvdd dvss avdd avss b_dn_l b_dn b_dnb level_shifter
-xshift_b_dz dvdd dvss avdd avss b_dz_l b_dz b_dzb level_shifter
+xshift_hold avdd avss dvdd dvdd_low level_shifter_hold
+xshift_ph1 dvdd dvss avdd avss ph1_l ph1 ph1b dvdd_low level_shifter
+xshift_ph2 dvdd dvss avdd avss ph2_l ph2 ph2b dvdd_low level_shifter
+xshift_ph2e dvdd dvss avdd avss ph2e_l ph2e ph2eb dvdd_low level_shifter
+xshift_cin dvdd dvss avdd avss cin_l cin cinb dvdd_low level_shifter
+xshift_cres dvdd dvss avdd avss cres_l cres cresb dvdd_low level_shifter
+xshift_a_top dvdd dvss avdd avss a_top_l a_top a_topb dvdd_low level_shifter
+xshift_a_sum dvdd dvss avdd avss a_sum_l a_sum a_sumb dvdd_low level_shifter
+xshift_a_in dvdd dvss avdd avss a_in_l a_in a_inb dvdd_low level_shifter
+xshift_a_vcm dvdd dvss avdd avss a_vcm_l a_vcm a_vcmb dvdd_low level_shifter
+xshift_a_res dvdd dvss avdd avss a_res_l a_res a_resb dvdd_low level_shifter
+xshift_a_fb dvdd dvss avdd avss a_fb_l a_fb a_fbb dvdd_low level_shifter
+xshift_a_dp dvdd dvss avdd avss a_dp_l a_dp a_dpb dvdd_low level_shifter
+xshift_a_dn dvdd dvss avdd avss a_dn_l a_dn a_dnb dvdd_low level_shifter
+xshift_a_dz dvdd dvss avdd avss a_dz_l a_dz a_dzb dvdd_low level_shifter
+xshift_b_top dvdd dvss avdd avss b_top_l b_top b_topb dvdd_low level_shifter
+xshift_b_sum dvdd dvss avdd avss b_sum_l b_sum b_sumb dvdd_low level_shifter
+xshift_b_vcm dvdd dvss avdd avss b_vcm_l b_vcm b_vcmb dvdd_low level_shifter
+xshift_b_res dvdd dvss avdd avss b_res_l b_res b_resb dvdd_low level_shifter
+xshift_b_fb dvdd dvss avdd avss b_fb_l b_fb b_fbb dvdd_low level_shifter
+xshift_b_dp dvdd dvss avdd avss b_dp_l b_dp b_dpb dvdd_low level_shifter
+xshift_b_dn dvdd dvss avdd avss b_dn_l b_dn b_dnb dvdd_low level_shifter
+xshift_b_dz dvdd dvss avdd avss b_dz_l b_dz b_dzb dvdd_low level_shifter
 .ends analog

@@ -9,84 +9,90 @@ xclkrun clk_run clkb run dvdd dvss sg13g2_nand2_1
 xclkrunb clk_runb clk_run dvdd dvss sg13g2_inv_1
 
 * non-overlap loop
-xp1 p1 clk_runb p2_late dvdd dvss sg13g2_nor2_1
-xp2early p2_early clk_run p1_late dvdd dvss sg13g2_nor2_1
-xgap1a p1_d1 p1 dvdd dvss sg13g2_dlygate4sd3_1
-xgap1b p1_d2 p1_d1 dvdd dvss sg13g2_dlygate4sd3_1
-xgap1c p1_d3 p1_d2 dvdd dvss sg13g2_dlygate4sd3_1
-xgap1d p1_d4 p1_d3 dvdd dvss sg13g2_dlygate4sd3_1
-xgap1e p1_late p1_d4 dvdd dvss sg13g2_dlygate4sd3_1
-xgap2a p2_d1 p2 dvdd dvss sg13g2_dlygate4sd3_1
-xgap2b p2_d2 p2_d1 dvdd dvss sg13g2_dlygate4sd3_1
-xgap2c p2_d3 p2_d2 dvdd dvss sg13g2_dlygate4sd3_1
-xgap2d p2_d4 p2_d3 dvdd dvss sg13g2_dlygate4sd3_1
-xgap2e p2_late p2_d4 dvdd dvss sg13g2_dlygate4sd3_1
+* ph2 rises with ph2e and falls one lead delay after it
+xp1 ph1 clk_runb p2_late dvdd dvss sg13g2_nor2_2
+xp2e ph2e clk_run p1_late dvdd dvss sg13g2_nor2_2
+xp2n p2n ph2e p2_lead dvdd dvss sg13g2_nor2_2
+xp2 ph2 p2n dvdd dvss sg13g2_inv_4
 
-* p2 falls one delay after p2_early and rises with it
-* the lead is set by fast_cold, where it must still exceed 1 ns at the shifter outputs
-xleada p2_e1 p2_early dvdd dvss sg13g2_dlygate4sd3_1
-xleadb p2_e2 p2_e1 dvdd dvss sg13g2_dlygate4sd3_1
-xleadc p2_e3 p2_e2 dvdd dvss sg13g2_dlygate4sd3_1
-xleadd p2_e4 p2_e3 dvdd dvss sg13g2_dlygate4sd3_1
-xleade p2_e5 p2_e4 dvdd dvss sg13g2_dlygate4sd1_1
-xleadf p2_lead p2_e5 dvdd dvss sg13g2_dlygate4sd1_1
-xp2n p2n p2_early p2_lead dvdd dvss sg13g2_nor2_1
-xp2 p2 p2n dvdd dvss sg13g2_inv_4
-xp2e p2e p2_early p2 dvdd dvss sg13g2_and2_1
+* gap and lead delays
+* rppd into mim, because an rc delay moves far less over the corners than a chain of gate delays
+xrgap1 ph1 p1_late dvss rppd w=0.5u l=50u
+xcgap1 p1_late dvss cap_cmim w=6.8u l=6.8u
+xrgap2 ph2 p2_late dvss rppd w=0.5u l=50u
+xcgap2 p2_late dvss cap_cmim w=6.8u l=6.8u
+xrlead ph2e p2_lead dvss rppd w=0.5u l=50u
+xclead p2_lead dvss cap_cmim w=6.8u l=6.8u
 
-* decisions for the dac
-xforcehib force_hib force_hi dvdd dvss sg13g2_inv_1
-xdpos dpos hi force_hi force dvdd dvss sg13g2_mux2_1
-xdneg dneg lo force_hib force dvdd dvss sg13g2_mux2_1
-xdzero dzero dpos dneg dvdd dvss sg13g2_nor2_1
+* phase-2 controls, latched while ph1 is high
+* the logic moves them at the rising clock edge, while ph2 is still high for a lead delay
+xlsamp samp samp_in ph1 dvdd dvss sg13g2_dlhq_1
+xlcal cal_l cal ph1 dvdd dvss sg13g2_dlhq_1
+xlampa amp_a_l amp_a ph1 dvdd dvss sg13g2_dlhq_1
+xlampb amp_b_l amp_b ph1 dvdd dvss sg13g2_dlhq_1
+xlforce force_l force ph1 dvdd dvss sg13g2_dlhq_1
+xlforcehi force_hi_l force_hi ph1 dvdd dvss sg13g2_dlhq_1
 
-* static gating terms
-xsampb samp_inb samp_in dvdd dvss sg13g2_inv_1
-xcalb calb cal dvdd dvss sg13g2_inv_1
-xampab amp_any amp_a amp_b dvdd dvss sg13g2_or2_1
-xtopa top_a samp_in amp_b dvdd dvss sg13g2_or2_1
-xcalin cal_in samp_in cal dvdd dvss sg13g2_and2_1
+* phase-1 controls, latched while ph2 is high
+* they move at the falling clock edge, while ph1 is still high for a few gate delays
+* through an idle stretch they keep the value of the last ph2
+xlrsta rst_a_l rst_a ph2 dvdd dvss sg13g2_dlhq_1
+xlrstb rst_b_l rst_b ph2 dvdd dvss sg13g2_dlhq_1
 
-* phase outputs
-xph1 ph1 p1 dvdd dvss sg13g2_buf_1
-xph2 ph2 p2 dvdd dvss sg13g2_buf_1
-xph2e ph2e p2e dvdd dvss sg13g2_buf_1
-xcin cin p2 samp_in dvdd dvss sg13g2_and2_1
-xcres cres p2 samp_inb dvdd dvss sg13g2_and2_1
+* complements
+xsampb samp_b samp dvdd dvss sg13g2_inv_1
+xampab amp_a_b amp_a_l dvdd dvss sg13g2_inv_1
+xampbb amp_b_b amp_b_l dvdd dvss sg13g2_inv_1
+xforceb force_b force_l dvdd dvss sg13g2_inv_1
+xforcehib force_hi_b force_hi_l dvdd dvss sg13g2_inv_1
 
-xatopn a_topn p2e top_a p1 rst_a dvdd dvss sg13g2_a22oi_1
+* decisions for the dac, active low
+* hi and lo move only in phase 1, after the comparators fire
+xdposb dposb force_l force_hi_l force_b hi dvdd dvss sg13g2_a22oi_1
+xdnegb dnegb force_l force_hi_b force_b lo dvdd dvss sg13g2_a22oi_1
+xdzerob dzerob dposb dnegb dvdd dvss sg13g2_nand2_1
+
+* comparator phases
+xcin cin p2n samp_b dvdd dvss sg13g2_nor2_1
+xcres cres p2n samp dvdd dvss sg13g2_nor2_1
+
+* array a
+xtopa top_a samp_b amp_b_b dvdd dvss sg13g2_nand2_1
+xatopn a_topn ph2e top_a ph1 rst_a_l dvdd dvss sg13g2_a22oi_1
 xatop a_top a_topn dvdd dvss sg13g2_inv_1
-xasum a_sum p2 amp_a dvdd dvss sg13g2_and2_1
-xain a_in p2 samp_in calb dvdd dvss sg13g2_and3_1
-xavcmn a_vcmn p2 cal_in p1 rst_a dvdd dvss sg13g2_a22oi_1
+xasum a_sum p2n amp_a_b dvdd dvss sg13g2_nor2_1
+xain a_in p2n samp_b cal_l dvdd dvss sg13g2_nor3_1
+* cal is only high together with samp_in
+xavcmn a_vcmn ph2 cal_l ph1 rst_a_l dvdd dvss sg13g2_a22oi_1
 xavcm a_vcm a_vcmn dvdd dvss sg13g2_inv_1
-xares a_res p2 amp_b dvdd dvss sg13g2_and2_1
-xafb a_fb p2 amp_any dvdd dvss sg13g2_and2_1
-xadp a_dp p2 amp_a dpos dvdd dvss sg13g2_and3_1
-xadn a_dn p2 amp_a dneg dvdd dvss sg13g2_and3_1
-xadz a_dz p2 amp_a dzero dvdd dvss sg13g2_and3_1
+xares a_res p2n amp_b_b dvdd dvss sg13g2_nor2_1
+xampnone amp_none amp_a_l amp_b_l dvdd dvss sg13g2_nor2_1
+xafb a_fb p2n amp_none dvdd dvss sg13g2_nor2_1
+xadp a_dp p2n amp_a_b dposb dvdd dvss sg13g2_nor3_1
+xadn a_dn p2n amp_a_b dnegb dvdd dvss sg13g2_nor3_1
+xadz a_dz p2n amp_a_b dzerob dvdd dvss sg13g2_nor3_1
 
-xbtopn b_topn p2e amp_a p1 rst_b dvdd dvss sg13g2_a22oi_1
+* array b
+xbtopn b_topn ph2e amp_a_l ph1 rst_b_l dvdd dvss sg13g2_a22oi_1
 xbtop b_top b_topn dvdd dvss sg13g2_inv_1
-xbsum b_sum p2 amp_b dvdd dvss sg13g2_and2_1
-xbvcm b_vcm p1 rst_b dvdd dvss sg13g2_and2_1
-xbres b_res p2 amp_a dvdd dvss sg13g2_and2_1
-xbfb b_fb p2 amp_b dvdd dvss sg13g2_and2_1
-xbdp b_dp p2 amp_b dpos dvdd dvss sg13g2_and3_1
-xbdn b_dn p2 amp_b dneg dvdd dvss sg13g2_and3_1
-xbdz b_dz p2 amp_b dzero dvdd dvss sg13g2_and3_1
+xbsum b_sum p2n amp_b_b dvdd dvss sg13g2_nor2_1
+xbvcm b_vcm ph1 rst_b_l dvdd dvss sg13g2_and2_1
+xbres b_res p2n amp_a_b dvdd dvss sg13g2_nor2_1
+xbfb b_fb p2n amp_b_b dvdd dvss sg13g2_nor2_1
+xbdp b_dp p2n amp_b_b dposb dvdd dvss sg13g2_nor3_1
+xbdn b_dn p2n amp_b_b dnegb dvdd dvss sg13g2_nor3_1
+xbdz b_dz p2n amp_b_b dzerob dvdd dvss sg13g2_nor3_1
 
 * wiring
 cw1 clk_run dvss 2f
 cw2 clk_runb dvss 2f
-cw3 p1 dvss 8f
-cw4 p2 dvss 15f
-cw5 p2e dvss 5f
-cw6 p2_early dvss 3f
-cw7 p2_lead dvss 2f
-cw8 p1_late dvss 2f
-cw9 p2_late dvss 2f
-cw10 dpos dvss 4f
-cw11 dneg dvss 4f
+cw3 ph1 dvss 10f
+cw4 p2n dvss 15f
+cw5 ph2 dvss 5f
+cw6 ph2e dvss 5f
+cw7 dposb dvss 4f
+cw8 dnegb dvss 4f
+cw9 amp_a_b dvss 4f
+cw10 amp_b_b dvss 4f
 
 .ends clockgen

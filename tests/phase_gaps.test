@@ -72,6 +72,64 @@ test unexercised-early {an early pair that never samples together fails} -body {
         [dict create exclusive {{a b}} early {{a b}} reference r]
 } -returnCodes error -result {a never samples together with b}
 
+# three cycles of 100 ns; x is phase 2 gated by amp, y phase 1 gated by rst
+set pulse_rules [dict create phase1 r1 phase2 r2 early r2e controls {run amp rst} \
+    terms {x {{r2 {$amp}}} y {{r1 {$rst}}}} delay 20e-9 skew 1e-9]
+
+proc glitches {name} {
+    phase_gaps::count_glitches [file join $::cases $name.txt] $::pulse_rules
+}
+
+test glitch-none {controls sampled as each reference pulse begins, not as it ends} {
+    glitches glitch_none
+} 0
+
+test glitch-once {a pulse in the gap on both devices counts once} {
+    glitches glitch_once
+} 1
+
+test glitch-one-device {a pulse on the nmos gate alone counts} {
+    glitches glitch_one_device
+} 1
+
+test glitch-wrong-cycle {a pulse moved to the next cycle is one out of place and one missing} {
+    glitches glitch_wrong_cycle
+} 2
+
+test glitch-extra-cycle {a pulse repeated in a cycle whose control is low} {
+    glitches glitch_extra_cycle
+} 1
+
+test glitch-extended {a pulse that outlasts its phase by 1.9 ns counts once} {
+    glitches glitch_extended
+} 1
+
+test glitch-phase1 {a phase-1 pulse in a cycle whose reset control is low} {
+    glitches glitch_phase1
+} 1
+
+test glitch-run-low {phase 2 while run is low, and phase 1 cut short by it} {
+    glitches glitch_run_low
+} 4
+
+test glitch-missing-control {waveforms without a control fail} -body {
+    phase_gaps::count_glitches [file join $cases glitch_none.txt] \
+        [dict replace $pulse_rules controls {run amp rst cal}]
+} -returnCodes error -result {no column cal}
+
+test glitch-missing-phase {waveforms without a gated phase fail} -body {
+    phase_gaps::count_glitches [file join $cases glitch_none.txt] \
+        [dict replace $pulse_rules terms {z {{r2 {$amp}}}}]
+} -returnCodes error -result {no column z_h}
+
+test glitch-garbled {a value that is not a number fails} -body {
+    phase_gaps::count_glitches [file join $cases garbled.txt] $pulse_rules
+} -returnCodes error -match glob -result {*is not a number}
+
+test glitch-no-clock {waveforms whose clock never runs a phase 2 fail} -body {
+    phase_gaps::count_glitches [file join $cases glitch_idle.txt] $pulse_rules
+} -returnCodes error -result {the clock never runs a phase 2}
+
 test command-fails {the command exits non-zero and prints no figure on a missing file} {
     set status [catch {exec tclsh [file join $root scripts phase_gaps.tcl] \
         [file join $cases absent.txt]} output]

@@ -15,6 +15,21 @@ Each failure met while building the converter, with its cause and the fix now in
 | Two ports of a subcircuit could not be shorted (ibias to vbn) | a subcircuit cannot join two of its ports | a 300 ohm rppd ties them |
 | Noise run aborted | the input source had no AC value | AC value added, temperature taken through a B-source |
 
+## Core layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| pSD.i and pSD.j at a gate end without a contact | the generator's ring spacing assumes gate contacts at both ends | gate contacts at both ends with the default ring |
+| TGO.f, thick-oxide strips 0.84 um wide | a ring moved away from its device leaves the ring's own thick-oxide frame standing apart | the default ring |
+| M2.b in generated devices | with the generator's own Metal2, the gate strip sits 0.105 um from the source and drain strips | generator vias off, own Via1 and Metal2 bars |
+| M2.c1, V1.c and V1.c1 at Via1 | a 0.26 by 0.2 um Via1 leaves under 0.05 um of end cover | Via1 of 0.3 um with stubs running 0.15 um past each via |
+| M1.b at the gate vias | the generator's gate pad is only 0.16 um high, and the via sat off its centre | a 0.3 by 0.21 um via centred on the poly contact |
+| M3.d and M4.d at the capacitor via stacks | pads only as large as the vias | 0.5 um pads |
+| M2.b between left and right bars on a shared trunk | bars 0.5 um apart at 0.3 um width, plus 0.4 um landing pads | 0.6 um offset between the sides, no landing pads |
+| LVS refused the schematic | the estimated wire loads are ideal elements | wire loads dropped from core, ota, cmfb and mdac_caps once drawn; the benches of the separate cells carry the extracted loads |
+| ota_ac could not judge the drawn core | it instantiates no listed cell, and cmctl floats at DC inside the drawn core | benches/core_ac.sp, with cmctl a port of core |
+| A broken layout script still built | Magic exits 0 after a Tcl error | `make layout` checks the log and the GDS |
+
 ## Switching
 
 | Failure | Cause | Fix |
@@ -24,6 +39,10 @@ Each failure met while building the converter, with its cause and the fix now in
 | No operating point for the clock generator at slow_cold | gmin and source stepping both fail | its benches use rshunt = 1e12 |
 | Comparator tripped at 297.5 mV instead of 250 mV | the latch fired two fast inverters after ph1, before the bottom plates had settled | three-stage long-channel clock delay, 247.5 mV |
 | Top-plate lead of 1.02 ns at fast_cold against 1 ns | too short a lead chain | two more delay cells, 1.10 ns |
+| 23 pulses out of place and a 0.06 ns gap at slow_hot, with a_sum, a_fb, a_dn and b_res closed for about 1 ns at the tail of cycle 0's phase 2 | the logic moves the phase-2 controls at the rising edge, while ph2 stays high for a lead delay, and the gates took them straight | phase-2 controls latched while ph1 is high, rst_a and rst_b while ph2 is high: no glitch at any corner or crossing |
+| Every shifter output high while AVDD passed 0.95 to 1.23 V with DVDD at 0 (fast_cold ramp) | the monitor's 1 uA pull-up could not lift its sense node that early, and the outb inverter's PMOS gate carried each latch's y node up with AVDD | cap_cmim from avdd to the sense node, every output at most 0.25 V until release |
+| Clock generator and shifters held 720 transistors | gaps built from 16 delay cells, 16-transistor shifters | rppd into cap_cmim delays, 11-transistor shifters with one shared DVDD monitor: 570 with the 144 of the control latches |
+| phases run failed with 'unknown subckt level_shifter_hold' | signoff copies a listed cell's own subcircuit, not another subcircuit of its file | level_shifter_hold in a file and cell of its own |
 
 ## Logic
 
@@ -51,4 +70,5 @@ Each failure met while building the converter, with its cause and the fix now in
 | adc_dc post step found no radix record | ngspice lists node values at the operating point, and the nodes radix and supply clashed with the record names | records start with result_ |
 | rshunt with KLU stopped the transient silently at 1.27 us | the combination, seen once in adc_dc | rshunt is used only in the benches that run without KLU |
 | ngspice meas find rejected v(a,b) | meas takes a single vector | the difference is made with let first |
+| The 8-cycle phases run took 330 s | the maximum step defaulted to the 0.1 ns print step (14,310 points) | maximum step 2 ns: 3,620 points, 144 s, gap within 1 ps |
 | A meas in a loop printed every sample as a figure | meas echoes its result | interpolation onto a fixed grid, and raw records parsed by scripts/measure.tcl |
