@@ -89,10 +89,12 @@ module adc_logic (
   end
 
   // phase-2 controls for the coming cycle
-  logic converting_next, calibrating_next;
+  logic converting_next, calibrating_next, clocked_next, amplifying_next;
 
   assign converting_next = converting(mode_next);
   assign calibrating_next = mode_next == CAL_LOW || mode_next == CAL_HIGH;
+  assign clocked_next = converting_next || mode_next == CAL_TAIL || (mode_next == WARMUP && count_next < 7'(WARM_CYCLES));
+  assign amplifying_next = converting_next && cycle_next != 4'd0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -110,8 +112,10 @@ module adc_logic (
       mode <= mode_next;
       cycle <= cycle_next;
       count <= count_next;
-      run <= converting_next || mode_next == CAL_TAIL || (mode_next == WARMUP && count_next < 7'(WARM_CYCLES));
-      samp_in <= converting_next && cycle_next == 4'd0;
+      run <= clocked_next;
+      // every clocked cycle in which no array amplifies is a sampling cycle, so the ota
+      // outputs stay shorted through the warm-up and the calibration tail as in cycle 0
+      samp_in <= clocked_next && !amplifying_next;
       cal <= calibrating_next && cycle_next == 4'd0;
       amp_a <= converting_next && cycle_next[0];
       amp_b <= converting_next && !cycle_next[0] && cycle_next != 4'd0;

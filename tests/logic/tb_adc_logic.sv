@@ -214,7 +214,10 @@ module tb_adc_logic;
 
     {run_e, samp_e, cal_e, amp_a_e, amp_b_e, force_e, force_hi_e} = '0;
     {rst_a_e, rst_b_e} = 2'b11;
-    if (m < 16) run_e = 1'b1;
+    if (m < 16) begin
+      run_e = 1'b1;
+      samp_e = 1'b1;
+    end
     if ((m >= CAL_START && m < TAIL) || m >= CONVERT_START) begin
       c = (m >= CONVERT_START) ? (m - CONVERT_START) % 12 : (m - CAL_START) % 12;
       run_e = 1'b1;
@@ -229,6 +232,7 @@ module tb_adc_logic;
     end
     if (m == TAIL) begin
       run_e = 1'b1;
+      samp_e = 1'b1;
       rst_b_e = 1'b0;
     end
     return {run_e, samp_e, cal_e, amp_a_e, amp_b_e, force_e, force_hi_e, rst_a_e, rst_b_e};
