@@ -101,7 +101,7 @@ The logic (rtl/) runs in ngspice through d_cosim. It reads CLK, RST_N and the de
 | Control | Edge | High when |
 |---|---|---|
 | run | rising | the analog is clocked |
-| samp_in | rising | cycle 0 (array A and the comparators sample the input) |
+| samp_in | rising | cycle 0 (array A and the comparators sample the input), and every other clocked cycle in which no array amplifies (warm-up and calibration tail), so the OTA outputs stay shorted |
 | cal | rising | cycle 0 of a calibration conversion (array A samples vcm on both sides) |
 | amp_a | rising | cycles 1, 3, ... 11 |
 | amp_b | rising | cycles 2, 4, ... 10 |
