@@ -5,13 +5,13 @@ summing-node common mode in amplify for d = -1, 0 and +1
 .include benches/stage_fixture.spice
 
 .param vin=0.5 common_shift=0 force_enable=1 force_level=1
+.param thold={tclk/2}
 
-.csparam tend={t0+12.5*tclk+thold}
+.csparam tend={t0+1.5*tclk+80n}
 .csparam threshold={vdd/2}
-.csparam tcycle1={t0+12*tclk}
+.csparam tcycle1={t0+tclk}
 .options klu
-.tran 0.5n {t0+12.5*tclk+thold} 0 20n
-.save v(xanalog.sump) v(xanalog.sumn) v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
+.save v(xanalog.sump) v(xanalog.sumn) v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum) v(xanalog.vmid)
 
 .control
 * d = +1 and -1 forced at +/-0.5 V in, d = 0 decided by the comparators at 0 V in
@@ -19,7 +19,7 @@ alterparam vin = 0.5
 alterparam force_enable = 1
 alterparam force_level = 1
 reset
-run
+tran 0.5n $&tend 0 20n
 meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1 td=$&tcycle1
 let t70 = tamp + 70n
 let summing_cm = (v(xanalog.sump) + v(xanalog.sumn))/2
@@ -30,13 +30,14 @@ alterparam vin = 0
 alterparam force_enable = 0
 alterparam force_level = 0
 reset
-run
+tran 0.5n $&tend 0 20n
 meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1 td=$&tcycle1
 let t70 = tamp + 70n
 let summing_cm = (v(xanalog.sump) + v(xanalog.sumn))/2
 let residue_now = v(xanalog.outp) - v(xanalog.outn)
 meas tran cm_zero find summing_cm at=$&t70
 meas tran residue_zero find residue_now at=$&t70
+meas tran vmid_zero_v find v(xanalog.vmid) at=$&t70
 set zero_value = "$&cm_zero"
 set residue_value = "$&residue_zero"
 
@@ -44,7 +45,7 @@ alterparam vin = -0.5
 alterparam force_enable = 1
 alterparam force_level = 0
 reset
-run
+tran 0.5n $&tend 0 20n
 meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1 td=$&tcycle1
 let t70 = tamp + 70n
 let summing_cm = (v(xanalog.sump) + v(xanalog.sumn))/2

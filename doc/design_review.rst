@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2.
+The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,73 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - The corners move AVDD and DVDD together, but the hardest case for the 1.2 V to 3.3 V level shifter is ss, -40 C, AVDD 3.6 V with DVDD 1.08 V. A shifter that sticks or skews its edges past the 2 ns non-overlap gap there fails inside the allowed supplies.
      - A phase bench drives the clock generator and every level shifter into transmission-gate loads at both supply crossings and checks switching and non-overlap at the switch gates.
      - phases bench at the corners and at both supply crossings (rows phase_gap and phase_stuck with their crossing variants)
+   * - R9
+     - serious
+     - The logic moves its phase-2 controls at the rising clock edge, while phase 2 ends a lead delay later. At slow_hot amp_a, force and the decision select rose inside the tail of cycle 0's phase 2, so the DAC, feedback and summing switches closed while array A was still sampling. The forced residue came out at +0.726 V instead of +0.9375 V and the radix search ended at its bound.
+     - clockgen latches samp_in, cal, amp_a, amp_b, force and force_hi while ph1 is high and rst_a, rst_b while ph2 is high, from sg13g2_dlhq_1, before the gating terms.
+     - phases bench driving the real switch block with the controls moving at the clock edges (row phase_glitches at the four corners and both supply crossings); adc_dc cycle table (residues r1 to r11 against the ideal stage, figures stage_error_mv and decision_errors)
+   * - R10
+     - serious
+     - adc_dc stopped with 'timestep too small' at clock edges (tt at 20 us with reltol 1e-3, 3.667 us without any XSPICE device) and in the fast_cold supply ramp, where all 22 shifter latches resolved together.
+     - reltol 1e-4 (the configuration's own) kept. Every shifter is held open by a shared DVDD monitor (level_shifter_hold) while DVDD is low, so the latches no longer resolve from an undefined state. The bench's 100 nF pin capacitors carry a 20 mOhm series resistance: without it the run stopped at a warm-up clock edge (4.833 us at tt with a 20 ns maximum step, 3.667 us with the sparse solver), with it the same deck ran through its first 6 us.
+     - adc_dc at every corner and sample
+   * - R11
+     - serious
+     - A third of adc_dc's time points fell in idle cycles, and about 780 of the 1,000 devices sat in the clock generator and the 22 level shifters.
+     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720), a 20 ns maximum step, 12 search evaluations.
+     - adc_dc run time per corner in the README
+   * - R12
+     - minor
+     - No bench showed the stability of the VCM, VX and VMID buffers, which drive several pF of MIM and the switch load.
+     - buffer_ac: loop gain of each buffer with its decoupling and switch load.
+     - buffer_ac at every corner (row reference_buffer_phase_margin)
+   * - R13
+     - minor
+     - The comparator bench printed its own 2.5 mV staircase step as the threshold error and had no mismatch run.
+     - Trip points searched to 0.1 mV, phases written as pulse sources, and a mismatch row.
+     - comparator (rows comparator_threshold and comparator_threshold_mismatch)
+   * - R14
+     - minor
+     - The phases bench loaded each phase with 2u/4u gates while the switch block has 12u/24u ones, and settle took its final value 1 us later in the same run.
+     - phases drives the switch block itself; settle takes its final value from a second run with the amplify phase held.
+     - phases; settle
+   * - R15
+     - serious
+     - Recomputed from the measured rates, one adc_dc run held 27 to 43 minutes at slow_hot with the machine shared, against a 15-minute budget.
+     - Fewer devices and time points (R11); if a run still exceeds the budget, the bench's minutes follow the measurement with 50 % margin.
+     - adc_dc run time per corner in the README; CI wall time
+   * - R16
+     - serious
+     - The latches of R9 hold only if each control leaves the logic on the edge that opens its latch window. A falling-edge force would miss its window, and a rising-edge rst_b would erase r1.
+     - doc/blocks.md lists the logic edge, latch window and gating phase of every control; the logic keeps them.
+     - phases (glitches count a pulse in a cycle its control does not name); logic test of the control sequence
+   * - R17
+     - serious
+     - The Cs P/N mismatch error with the 0.5 V DAC common mode is each array's own charge, which crossing array B does not cancel: 0.27 LSB at 3.6 V instead of 0.11 LSB.
+     - The budget carries it, and each mismatch sample prints its offset.
+     - adc_dc figure offset_lsb in every sample (dc_code_error_mismatch)
+   * - R18
+     - serious
+     - With the parity and weight restarted at cycle 0, d12 (read then) would take weight 1 instead of x^11.
+     - d12 is read in cycle 0 with the previous conversion's parity and weight.
+     - logic test: two inputs with d12 = -1 each converted twice in a row give equal codes
+   * - R19
+     - minor
+     - -0.2 and +0.3 V sit 50 mV from the thresholds, so with 80 mV of threshold error d1 = 0 might never be exercised.
+     - No change: the threshold error is measured small, with mismatch samples.
+     - comparator with samples
+   * - R20
+     - minor
+     - The summing nodes sit at VX in every phase 1 and through the idle wait, above the span of the amplify phase.
+     - The saturation bench also checks the phase-1 state and the first amplify phase after the idle wait.
+     - saturation bench (row summing_node_saturation)
+   * - R21
+     - minor
+     - In cycle 0's phase 2 no array is in feedback, so the OTA went to a rail every conversion. The warm-up cycles and the calibration tail had the same state.
+     - The output short and the summing-node switches to VX are also closed by cin (phase 2 of a sampling cycle), and the logic makes every clocked cycle without an amplifying array a sampling cycle.
+     - settle (runs cycle 0 before cycle 1); adc_dc cycle table
+   * - R22
+     - serious
+     - adc_dc took the first conversion as samp_in's first rise after cal_done's, but both rise on the same edge, so the check found the next conversion, 2,021 ns late.
+     - The search for samp_in's rise starts half a cycle before cal_done's edge.
+     - adc_dc schedule check at every corner

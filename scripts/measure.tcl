@@ -212,12 +212,20 @@ proc measure::adc_dc {log} {
     return $figures
 }
 
+# the record holds the clocked run's residue at 70 ns, then the held run's at 70 ns and at its end
 proc measure::settle {log} {
     set samples [measure::records $log result_residue]
-    if {[llength $samples] != 1 || [llength [lindex $samples 0]] != 2} {
+    if {[llength $samples] != 1 || [llength [lindex $samples 0]] != 3} {
         error "no residue record"
     }
-    lassign [lindex $samples 0] at_70ns final
+    lassign [lindex $samples 0] at_70ns held_at_70ns final
+
+    # both runs are the same deck until the clocked run's amplify phase ends, so a
+    # difference at 70 ns means the held run is not the same case
+    set difference [measure::settle_error_mv $at_70ns $held_at_70ns]
+    if {$difference > 0.01} {
+        error "clocked and held runs differ by [format %.3f $difference] mV at 70 ns"
+    }
     return [list residue_v [measure::number $final] error_mv [measure::settle_error_mv $at_70ns $final]]
 }
 

@@ -1,12 +1,28 @@
-.subckt bias_buffer avdd avss in out tail vbp w=5u
+.subckt bias_buffer avdd avss in fb out vbp w=5u
 xtail tail vbp avdd avdd sg13_hv_pmos w={w} l=1u as={w*0.34u} ad={w*0.34u} ps={2*w+0.68u} pd={2*w+0.68u}
 xin mirror in tail tail sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfb out out tail tail sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfb out fb tail tail sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdiode mirror mirror avss avss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsink out mirror avss avss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwmirror mirror avss 2f
 cwtail tail avss 2f
 .ends bias_buffer
+
+* each buffer with its decoupling, fb is the inverting input and is tied to out in use
+.subckt vcm_buffer avdd avss in fb out vbp
+xbuffer avdd avss in fb out vbp bias_buffer w=15u
+xdecouple out avss cap_cmim w=73u l=73u
+.ends vcm_buffer
+
+.subckt vx_buffer avdd avss in fb out vbp
+xbuffer avdd avss in fb out vbp bias_buffer w=10u
+xdecouple out avss cap_cmim w=51u l=51u
+.ends vx_buffer
+
+.subckt vmid_buffer avdd avss in fb out vbp
+xbuffer avdd avss in fb out vbp bias_buffer w=5u
+xdecouple out avss cap_cmim w=51u l=51u
+.ends vmid_buffer
 
 .subckt bias avdd avss ibias vrefp vbp vbpc vbnc vbn vcmbias vcm vx vmid
 
@@ -82,12 +98,9 @@ xcmref vmidref avss cap_cmim w=18u l=18u
 * vcm, vx and vmid buffers
 * the arrays are reset to or switched onto each of these nets every cycle and move about 1 pc
 * a cycle on each, which a divider drawing a few uA cannot supply
-xbufcm avdd avss vcmref vcm tailcm vbp bias_buffer w=15u
-xbufx avdd avss vxref vx tailx vbp bias_buffer w=10u
-xbufm avdd avss vmidref vmid tailm vbp bias_buffer w=5u
-xccm vcm avss cap_cmim w=73u l=73u
-xcx vx avss cap_cmim w=51u l=51u
-xcm vmid avss cap_cmim w=51u l=51u
+xbufcm avdd avss vcmref vcm vcm vbp vcm_buffer
+xbufx avdd avss vxref vx vx vbp vx_buffer
+xbufm avdd avss vmidref vmid vmid vbp vmid_buffer
 
 * wire loads
 cwvbp vbp avss 10f

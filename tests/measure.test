@@ -209,6 +209,18 @@ test settle-4 {empty log fails} -body {
     measure::settle ""
 } -returnCodes error -result {no residue record}
 
+test settle-5 {held run that is not the same case fails} -body {
+    measure::settle [case_log settle_runs_differ.log]
+} -returnCodes error -result {clocked and held runs differ by 0.280 mV at 70 ns}
+
+test settle-6 {garbled number fails} -body {
+    measure::settle [case_log settle_garbled_number.log]
+} -returnCodes error -result {not a number: '0.9996x'}
+
+test settle-7 {final value from the held run's end, not its 70 ns value} -body {
+    dict get [measure::settle "result_residue 0.99962 0.99962 1.00211\n"] residue_v
+} -result 1.00211
+
 test read-log-1 {missing run folder fails} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
