@@ -242,12 +242,25 @@ set px [expr {$plate + 2.2}]
 set py [expr {$plate + 0.65}]
 set xa [expr {$xright + 18.0}]
 set ya -40.0
-set order {0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 0}
+# the right half mirrors the left with p and n exchanged, so every coupling of a p net
+# has its mirror image on the n net
+set order {0 1 2 3 3 2 1 0 1 0 3 2 2 3 0 1}
 set topnet {at_p at_n bt_p bt_n}
 set sbnet {asb_p asb_n bsb_p bsb_n}
 set fbnet {afb_p afb_n bfb_p bfb_n}
+set spares {0 2 13 15}
 
-proc ux {c} {global xa px; return [expr {$xa + ($c + 1) * $px}]}
+# columns of different arrays stand 1 um further apart, with avss shields between them
+set fences {}
+for {set c 0} {$c < 15} {incr c} {
+    if {([lindex $order $c] < 2) != ([lindex $order $c+1] < 2)} {lappend fences $c}
+}
+proc ux {c} {
+    global xa px fences
+    set extra 0
+    foreach f $fences {if {$f < $c} {incr extra}}
+    return [expr {$xa + ($c + 1) * $px + $extra * 1.0}]
+}
 proc uy {r} {global ya py; return [expr {$ya + ($r + 1) * $py}]}
 
 for {set c -1} {$c <= 16} {incr c} {
@@ -258,42 +271,68 @@ for {set c -1} {$c <= 16} {incr c} {
     }
 }
 
-# bus positions below and above the array
+# bus rows, each p and n pair between avss shields: bottom plates below the array,
+# top plates of a above it and those of b below the bottom-plate buses
 set ybus [expr {[uy -1] - 3.5}]
-set ytopbus [expr {[uy 8] + $plate + 2.4 + 3.8}]
 set bottoms [concat $sbnet $fbnet]
+set bottomrows {avss asb_p asb_n avss afb_p afb_n avss bsb_p bsb_n avss bfb_p bfb_n avss}
+set toprows {avss at_p at_n avss}
+set lowrows {avss bt_p bt_n avss}
+set ytopbus [expr {[uy 8] + $plate + 2.4 + 3.8}]
+set ylowbus [expr {$ybus - ([llength $bottomrows] - 1) * 1.6 - 4.0}]
 proc bottom_y {net} {
-    global bottoms ybus
-    return [expr {$ybus - [lsearch $bottoms $net] * 1.6}]
+    global bottomrows ybus
+    return [expr {$ybus - [lsearch $bottomrows $net] * 1.6}]
 }
 proc top_y {net} {
-    global topnet ytopbus
-    return [expr {$ytopbus + [lsearch $topnet $net] * 5.0}]
+    global toprows lowrows ytopbus ylowbus
+    if {$net in $toprows} {return [expr {$ytopbus + [lsearch $toprows $net] * 5.0}]}
+    return [expr {$ylowbus - [lsearch $lowrows $net] * 5.0}]
 }
 
-# active units
+# p strips run on across the n bus of their pair, so p and n cross alike
+proc partner_y {y net} {
+    return [expr {[string match *_p $net] ? $y - 1.6 : $y}]
+}
+
+# sampling and feedback phase of each column, mirrored with the columns
 set seen [dict create]
-set span [dict create]
-for {set c 0} {$c < 16} {incr c} {
+set phase {}
+for {set c 0} {$c < 8} {incr c} {
     set n [lindex $order $c]
     set j [expr {[dict exists $seen $n] ? [dict get $seen $n] : 0}]
     dict set seen $n [expr {$j + 1}]
+    lappend phase $j
+}
+set phase [concat $phase [lreverse $phase]]
+
+# active units
+for {set c 0} {$c < 16} {incr c} {
+    set n [lindex $order $c]
+    set j [lindex $phase $c]
     set left [ux $c]
     set right [expr {$left + $plate}]
     set xc [expr {$left + $plate / 2.0}]
+    # sampling plates face outward from the centre line, feedback plates inward
+    set sbedge [expr {$c < 8 ? $left : $right}]
+    set sbdir [expr {$c < 8 ? -1.0 : 1.0}]
+    set fbedge [expr {$c < 8 ? $right : $left}]
+    set fbdir [expr {-$sbdir}]
     set ysbtop ""
     set yfbtop ""
     set ymin ""
+    set ymax ""
     for {set r 0} {$r < 8} {incr r} {
-        if {$c < 4 && $r == 7} continue
+        if {$c in $spares && $r == 7} continue
         set yc [expr {[uy $r] + $plate / 2.0}]
         if {$ymin eq ""} {set ymin $yc}
+        set ymax $yc
         via via6 $xc $yc 2.0 2.0
         if {($r + $j) % 2 == 0} {
-            rect m5 $right [expr {$yc - 1.0}] [expr {$right + 0.9}] [expr {$yc + 1.0}]
+            rect m5 $fbedge [expr {$yc - 1.0}] [expr {$fbedge + $fbdir * 0.9}] [expr {$yc + 1.0}]
             set yfbtop $yc
         } else {
-            rect m5 [expr {$left - 0.9}] [expr {$yc - 1.0}] $left [expr {$yc + 1.0}]
+            rect m5 $sbedge [expr {$yc - 1.0}] [expr {$sbedge + $sbdir * 0.9}] [expr {$yc + 1.0}]
             set ysbtop $yc
         }
     }
@@ -301,44 +340,69 @@ for {set c 0} {$c < 16} {incr c} {
     # bottom-plate strips down to their buses
     set ysb [bottom_y [lindex $sbnet $n]]
     set yfb [bottom_y [lindex $fbnet $n]]
-    rect m5 [expr {$left - 0.9}] [expr {$ysb - 0.4}] [expr {$left - 0.4}] [expr {$ysbtop + 1.0}]
-    via via4 [expr {$left - 0.65}] $ysb 0.4 0.4
-    rect m5 [expr {$right + 0.4}] [expr {$yfb - 0.4}] [expr {$right + 0.9}] [expr {$yfbtop + 1.0}]
-    via via4 [expr {$right + 0.65}] $yfb 0.4 0.4
-    foreach net [list [lindex $sbnet $n] [lindex $fbnet $n]] x [list [expr {$left - 0.65}] [expr {$right + 0.65}]] {
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] a b
-            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else {
-            dict set span $net [list $x $x]
-        }
-    }
+    set xsb [expr {$sbedge + $sbdir * 0.65}]
+    set xfb [expr {$fbedge + $fbdir * 0.65}]
+    set ylow [partner_y $ysb [lindex $sbnet $n]]
+    rect m5 [expr {$xsb - 0.25}] [expr {$ylow - 0.4}] [expr {$xsb + 0.25}] [expr {$ysbtop + 1.0}]
+    via via4 $xsb $ysb 0.4 0.4
+    set ylow [partner_y $yfb [lindex $fbnet $n]]
+    rect m5 [expr {$xfb - 0.25}] [expr {$ylow - 0.4}] [expr {$xfb + 0.25}] [expr {$yfbtop + 1.0}]
+    via via4 $xfb $yfb 0.4 0.4
 
-    # top-plate strip up to its bus
-    set yt [top_y [lindex $topnet $n]]
-    rect m7 [expr {$xc - 1.3}] [expr {$ymin - 1.3}] [expr {$xc + 1.3}] [expr {$yt + 1.3}]
-    via via6 $xc $yt 2.0 2.0
+    # top-plate strip up or down to its bus
     set net [lindex $topnet $n]
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] a b
-        dict set span $net [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
+    set yt [top_y $net]
+    if {$net in $toprows} {
+        set yend [expr {[string match *_p $net] ? $yt + 5.0 : $yt}]
+        rect m7 [expr {$xc - 1.3}] [expr {$ymin - 1.3}] [expr {$xc + 1.3}] [expr {$yend + 1.3}]
     } else {
-        dict set span $net [list $xc $xc]
+        set yend [expr {[string match *_p $net] ? $yt - 5.0 : $yt}]
+        rect m7 [expr {$xc - 1.3}] [expr {$yend - 1.3}] [expr {$xc + 1.3}] [expr {$ymax + 1.3}]
     }
+    via via6 $xc $yt 2.0 2.0
 }
 
-# buses
-set xbus [expr {[ux -1] - 3.0}]
-foreach net $bottoms {
-    set y [bottom_y $net]
-    lassign [dict get $span $net] a b
-    rect m4 $xbus [expr {$y - 0.4}] [expr {$b + 0.4}] [expr {$y + 0.4}]
+# buses and shields, all of the same length and centred on the array
+set xbus [ux -1]
+set xend [expr {[ux 16] + $plate}]
+set xtie [expr {[ux -1] - 3.4}]
+foreach net $bottomrows i [lsearch -all $bottomrows *] {
+    set y [expr {$ybus - $i * 1.6}]
+    set x0 [expr {$net eq "avss" ? $xtie - 0.4 : $xbus}]
+    rect m4 $x0 [expr {$y - 0.4}] $xend [expr {$y + 0.4}]
 }
-foreach net $topnet {
-    set y [top_y $net]
-    lassign [dict get $span $net] a b
-    rect m6 $xbus [expr {$y - 1.3}] [expr {$b + 1.3}] [expr {$y + 1.3}]
+set xspine [expr {$xbus - 4.0}]
+foreach net $toprows i [lsearch -all $toprows *] {
+    set y [expr {$ytopbus + $i * 5.0}]
+    set x0 [expr {$net eq "avss" ? $xspine - 1.0 : $xbus}]
+    rect m6 $x0 [expr {$y - 1.3}] $xend [expr {$y + 1.3}]
 }
+foreach net $lowrows i [lsearch -all $lowrows *] {
+    set y [expr {$ylowbus - $i * 5.0}]
+    set x0 [expr {$net eq "avss" ? $xspine - 1.0 : $xbus}]
+    rect m6 $x0 [expr {$y - 1.3}] $xend [expr {$y + 1.3}]
+}
+
+# fences: metal5 down to the lower shields, topmetal2 up to the upper ones
+foreach f $fences {
+    set x [expr {[ux $f] + $plate + 1.6}]
+    rect m5 [expr {$x - 0.25}] [expr {$ybus - 0.4}] [expr {$x + 0.25}] [expr {[uy 8] + $plate / 2.0}]
+    via via4 $x $ybus 0.4 0.4
+    rect m7 [expr {$x - 1.0}] [expr {[uy -1] + $plate / 2.0}] [expr {$x + 1.0}] [expr {$ytopbus + 1.0}]
+    via via6 $x $ytopbus 2.0 2.0
+}
+
+# shield spines: metal4 up to the ring tie, topmetal1 to the ring
+rect m4 [expr {$xtie - 0.4}] [expr {$ybus - ([llength $bottomrows] - 1) * 1.6 - 0.4}] \
+    [expr {$xtie + 0.4}] [expr {[uy 3] + $plate / 2.0}]
+set yring [expr {[uy 8] + $plate / 2.0}]
+rect m6 [expr {$xspine - 1.0}] [expr {$yring - 1.0}] [expr {$xspine + 1.0}] \
+    [expr {$ytopbus + ([llength $toprows] - 1) * 5.0 + 1.3}]
+rect m6 [expr {$xspine - 1.0}] [expr {$yring - 1.0}] [expr {[ux -1] + 1.0}] [expr {$yring + 1.0}]
+set yring [expr {[uy -1] + $plate / 2.0}]
+rect m6 [expr {$xspine - 1.0}] [expr {$ylowbus - ([llength $lowrows] - 1) * 5.0 - 1.3}] \
+    [expr {$xspine + 1.0}] [expr {$yring + 1.0}]
+rect m6 [expr {$xspine - 1.0}] [expr {$yring - 1.0}] [expr {[ux -1] + 1.0}] [expr {$yring + 1.0}]
 
 # dummies: top plate to bottom plate on an outward tab, all tied by topmetal1
 proc dummy_tab {c r dir} {
@@ -382,8 +446,8 @@ foreach r {-1 8} {
     rect m6 [expr {[ux -1] + $inner}] [expr {$yc - 1.0}] [expr {[ux 16] + $plate - $inner}] [expr {$yc + 1.0}]
 }
 
-# the spare unit of each net sits under the top row and joins its dummy
-for {set c 0} {$c < 4} {incr c} {
+# the spare unit of each net sits in the top row and joins its dummy
+foreach c $spares {
     set xc [expr {[ux $c] + $plate / 2.0}]
     rect m5 [ux $c] [expr {[uy 7] + $plate - 0.1}] [expr {[ux $c] + $plate}] [expr {[uy 8] + 0.1}]
     rect m6 [expr {$xc - 1.0}] [expr {[uy 7] + $plate / 2.0}] [expr {$xc + 1.0}] [expr {[uy 8] + $plate / 2.0}]
@@ -417,7 +481,7 @@ proc pin {name layer x y} {
 }
 foreach name $ports {
     if {$name in $topnet} {
-        pin $name m6 [expr {$xbus + 1.0}] [top_y $name]
+        pin $name m6 [expr {$xbus + 1.3}] [top_y $name]
     } elseif {$name in $bottoms} {
         pin $name m4 [expr {$xbus + 0.5}] [bottom_y $name]
     } elseif {[dict exists $taps $name]} {

@@ -28,6 +28,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | M2.b between left and right bars on a shared trunk | bars 0.5 um apart at 0.3 um width, plus 0.4 um landing pads | 0.6 um offset between the sides, no landing pads |
 | LVS refused the schematic | the estimated wire loads are ideal elements | wire loads dropped from core, ota, cmfb and mdac_caps once drawn; the benches of the separate cells carry the extracted loads |
 | ota_ac could not judge the drawn core | it instantiates no listed cell, and cmctl floats at DC inside the drawn core | benches/core_ac.sp, with cmctl a port of core |
+| Each cycle's residue about +35 mV off the ideal stage and an offset of -3.45 LSB at fast_cold (adc_dc with the extracted core) | the array's columns were repeated by shifting rather than mirrored with P and N swapped, and the buses were stacked at_p, at_n, bt_p, bt_n without shields, so at_n ran beside bt_p (23.8 fF against 1.2 fF on the mirrored pair) and a top plate holding its sample took about 12 fC on one side when the other array's top plates were reset | array mirrored with P and N swapped, one P and N pair a bus row between avss shields, A's top buses above the array and B's below, buses of equal length, avss fences between columns of A and B: every coupling matched within 0.2 % |
 | A broken layout script still built | Magic exits 0 after a Tcl error | `make layout` checks the log and the GDS |
 
 ## Stage benches
