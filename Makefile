@@ -1,6 +1,6 @@
 LOGIC_SOURCES := rtl/adc_logic_cosim.sv rtl/adc_logic.sv
 
-.PHONY: all logic test test-logic adc signoff check layout png
+.PHONY: all logic test test-logic adc signoff check layout png crossings
 
 all: logic
 
@@ -29,7 +29,7 @@ test: test-logic
 	tclsh tests/all.tcl
 
 adc: logic layout
-	signoff sim signoff/adc.toml adc_dc --corner tt
+	signoff sim signoff/adc.toml adc_dc --corner tt --samples 0
 
 signoff: logic layout
 	signoff run signoff/core.toml
@@ -38,6 +38,10 @@ signoff: logic layout
 check: logic test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# outside ci: block benches at the crossings of the supply, temperature and process ranges
+crossings: logic layout
+	signoff run crossings/crossings.toml --only spec -j 2
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

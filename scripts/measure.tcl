@@ -91,7 +91,8 @@ proc measure::ideal_residue {previous decision cycle gain step} {
 
 # Each cycle is held to the ideal stage driven by the measured previous residue and the decision
 # the dac really took, so one bad cycle shows as itself and is not multiplied along the chain.
-# A decision counts as wrong only where the previous residue is more than 80 mV from a threshold.
+# A decision counts as wrong only where the previous residue is more than 80 mV from a threshold,
+# and a cycle whose previous residue lies beyond +/-vref (over range) is listed but not judged.
 proc measure::stage_chain {inputs cycles vref threshold} {
     set gain [expr {31.0 / 16.0}]
     set step [expr {($gain - 1.0) * $vref}]
@@ -120,7 +121,9 @@ proc measure::stage_chain {inputs cycles vref threshold} {
             }
             set ideal [measure::ideal_residue $previous $taken $k $gain $step]
             set error [expr {abs($residue - $ideal) * 1e3}]
-            if {$error > $worst} {
+
+            # past the stage's input range the ideal residue lies beyond the ota's swing
+            if {$error > $worst && abs($previous) <= $vref} {
                 set worst $error
             }
             if {$k == 1} {

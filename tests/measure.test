@@ -170,6 +170,13 @@ test stage-chain-7 {both comparators high counts as a decision error} -body {
     dict get [measure::stage_chain {0 0.3} [cycle_dict [list 0 $records]] 1.0 0.6] decision_errors
 } -result 1
 
+test stage-chain-8 {a cycle after an over-range residue is listed but not judged} -body {
+    set records [chain_records 0 1.05]
+    lset records 6 0 [expr {[lindex $records 6 0] + 0.5}]
+    set chain [measure::stage_chain {0 1.05} [cycle_dict [list 0 $records]] 1.0 0.6]
+    list [format %.3f [dict get $chain stage_error_mv]] [llength [dict get $chain table]]
+} -result {0.000 11}
+
 test decision-1 {forced, comparators and garbled levels} -body {
     list [measure::decision 0 0 1.2 0 0.6] [measure::decision 0 0 1.2 1.2 0.6] [measure::decision 1.2 0 0 0 0.6] \
         [measure::decision 0 1.2 0 0 0.6] [measure::decision 0 0 0 0 0.6] \
