@@ -26,12 +26,12 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - serious
      - Shorting the Cs bottom plates for d = 0 leaves their common mode at VCM while d = +/-1 moves it to 0.5 V. With Cs P/N mismatch the step becomes a residue error at every change of d that the calibration cannot see.
      - d = 0 puts both Cs bottom plates on VMID = VREFP/2 (rppd divider with MIM decoupling), so the DAC common mode is 0.5 V for every decision.
-     - mdac_cm bench (row dac_common_mode): summing-node common mode for d = -1, 0 and +1; its run does not complete yet and is listed in signoff/pending
+     - mdac_cm bench (row dac_common_mode): summing-node common mode for d = -1, 0 and +1. The run completes and shows 69 mV at tt, because VMID cannot absorb the d = 0 DAC charge (listed in signoff/pending)
    * - R4
      - serious
      - adc_dc runs eight times (four corners, four mismatch samples) on all eight cores. If one run takes 10 to 30 minutes the whole of CI waits behind it.
      - One adc_dc run at tt is timed and recorded, the bench gets its minutes with margin, no planted fault aims at it, and the analog is static during the reference wait and the radix search.
-     - CI wall time and the adc_dc run time in the README; the run time is not yet known, because no adc_dc run has finished (listed in signoff/pending)
+     - CI wall time and the adc_dc run time in the README
    * - R5
      - serious
      - At slow_hot every cap_cmim is 10 % larger, so 0.55 mS of OTA transconductance leaves 0.84 mV of settling error at 70 ns against 0.5 mV.
@@ -41,7 +41,7 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - minor
      - The summing-node common mode spans more than 0.45 to 1.0 V: about 0.17 to 0.31 V at fast_cold with the input common mode 0.2 V high, and 1.1 to 1.2 V at slow_cold with it 0.2 V low and d1 = 0.
      - The span is stated per corner, and the input pair, tail and fold devices are checked for saturation at both cases.
-     - mdac_cm bench at fast_cold and slow_cold (not built yet, listed in signoff/pending)
+     - saturation bench at fast_cold and slow_cold (row summing_node_saturation, listed in signoff/pending until it reads the extracted core)
    * - R7
      - minor
      - Each cycle adds Vos/beta (2.33 Vos) to the residue, so the crossed sum is 0.46 Vos. An offset budget at 1.3 sigma fails 4.4 % of four-sample sets.
@@ -51,12 +51,12 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - minor
      - Split Cs halves for d = 0 cannot be drawn with 15 units. 7 against 8 gives a DAC error of 1/15 V.
      - No split halves. d = 0 uses VMID (R3).
-     - mdac_cm residue at d = 0 (listed in signoff/pending with that run)
+     - mdac_cm residue at d = 0 (residue_zero_mv, 10 mV at tt from a 0 V input, the comparators' own decision)
    * - B1
      - serious
      - The OTA inputs are never reset. After an over-range sample the OTA clips, its inputs end the conversion about 0.4 V apart and share that charge with array A in the next cycle 1, so the next code is off by about 40 LSB.
      - Both summing nodes are tied to VX in every phase 1, and so while the analog is idle.
-     - adc_dc converts an over-range input directly before -0.85 V (row overrange_recovery); the run does not reach the conversions yet and is listed in signoff/pending
+     - adc_dc converts an over-range input directly before -0.85 V (row overrange_recovery)
    * - B2
      - serious
      - The corners move AVDD and DVDD together, but the hardest case for the 1.2 V to 3.3 V level shifter is ss, -40 C, AVDD 3.6 V with DVDD 1.08 V. A shifter that sticks or skews its edges past the 2 ns non-overlap gap there fails inside the allowed supplies.
@@ -70,12 +70,12 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
    * - R10
      - serious
      - adc_dc stopped with 'timestep too small' at clock edges (tt at 20 us with reltol 1e-3, 3.667 us without any XSPICE device) and in the fast_cold supply ramp, where all 22 shifter latches resolved together.
-     - reltol 1e-4 (the configuration's own) kept. Every shifter is held open by a shared DVDD monitor (level_shifter_hold) while DVDD is low, so the latches no longer resolve from an undefined state. The bench's 100 nF pin capacitors carry a 20 mOhm series resistance: without it the run stopped at a warm-up clock edge (4.833 us at tt with a 20 ns maximum step, 3.667 us with the sparse solver), with it the same deck ran through its first 6 us.
+     - reltol 1e-4 (the configuration's own) kept. Every shifter is held open by a shared DVDD monitor (level_shifter_hold) while DVDD is low. The bench's 100 nF pin capacitors carry a 20 mOhm series resistance. The maximum step is 5 ns: with 20 ns the runs stopped at clock edges (tt at 4.833 us without the series resistance, then tt at 19.83 us and slow_hot at 23.17 us in the calibration, fast_cold at 1.20 us in the ramp), and with 5 ns slow_hot and fast_cold ran to their end.
      - adc_dc at every corner and sample
    * - R11
      - serious
      - A third of adc_dc's time points fell in idle cycles, and about 780 of the 1,000 devices sat in the clock generator and the 22 level shifters.
-     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720), a 20 ns maximum step, 12 search evaluations.
+     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720) and 12 search evaluations. A clocked cycle still costs about 40 s of CPU with eight runs sharing the machine, so one run takes 70 to 81 minutes, far over the 15-minute aim; the bench's minutes are 100, below the 50 % margin because CI itself stops at 120 minutes.
      - adc_dc run time per corner in the README
    * - R12
      - minor
