@@ -17,13 +17,13 @@ The design has no HBT, so the hbt corner simply follows the MOS corner. At slow_
 
 The target builds the logic and the core layout, then runs `signoff run crossings/crossings.toml --only spec -j 2`. The configuration lies outside signoff/ because CI runs every configuration there. It has the four crossings as corners, the same library, drawn core and SPICE settings as signoff/adc.toml, and rows of its own. Each row is named after its figure and mirrors a row of the specification or of the project with the same bound. One bench at one crossing is repeated with `signoff sim crossings/crossings.toml BENCH --corner NAME`, adding `--at temp=-40` for the cold case of slow_passives_fast.
 
-A complete run is estimated at about 55 minutes on two cores from the times of its single runs. phases and settle take about 9 and 12 minutes a run, startup 5 minutes and every other bench under 2 minutes. A complete `make crossings` has not been timed yet, because the benches of the clock generator and the stage changed while the crossings were run.
+A complete run is estimated at about an hour on two cores. In one `make crossings` run every bench but settle took 42 minutes, with eight other simulations sharing the machine. settle takes about 12 minutes a run, so its four runs, two at a time, add about 25 minutes. A complete `make crossings` has not been timed yet.
 
 The whole-converter bench adc_dc is not run at the crossings. One run takes about 50 minutes at a slow corner, and the converter's figures at the crossings rest on its block benches.
 
 ## Results
 
-The figures below come from runs of this configuration. ota_ac, startup, noise, comparator and buffer_ac were run by `make crossings` (and gave the same figures in single `signoff sim` runs), phases and settle by `signoff sim` at each crossing. startup and settle simulate the extracted core (capacitance only, from build/layout/core.gds). ota_ac and noise instantiate the core's cells from their schematics with the extracted wire loads lumped to ground. Every other block is a schematic. The noise figure is an estimate from .noise, and the specification binds it only at the slow corner at 125 C, so it is printed at the other crossings and judged at slow_passives_fast.
+The figures below come from runs of this configuration. Every figure but settle's comes from one `make crossings` run on the current layout of the core, and single `signoff sim` runs gave the same figures, except start-up at slow_passives_fast, which read 1.33 us on the previous layout. The settle figures come from `signoff sim` runs on the previous layout of the core (before its arrays were mirrored and its buses shielded), and settle has still to be run on the current one. startup and settle simulate the extracted core (capacitance only, from build/layout/core.gds). ota_ac and noise instantiate the core's cells from their schematics with the extracted wire loads lumped to ground. Every other block is a schematic. The noise figure is an estimate from .noise, and the specification binds it only at the slow corner at 125 C, so it is printed at the other crossings and judged at slow_passives_fast.
 
 | Block | Bench | Figure | Bound | cold_high_avdd | hot_low_avdd | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|

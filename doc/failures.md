@@ -42,6 +42,14 @@ Each failure met while building the converter, with its cause and the fix now in
 | Comparator figure showed the 2.5 mV staircase step | ramp resolution | bisection over +/-80 mV in 11 halvings (0.08 mV), pulse-source phases |
 | d = 0 summing-node common mode 62 mV above d = +/-1 (tt) | the d = 0 DAC step draws about 0.8 pC from VMID; its 3.9 pF decoupling jumps 179 mV and 99 mV is still there at 70 ns, and VMID starts each amplify phase 71 mV high | open: a buffer four times larger still leaves 49 mV and its mirror leaves saturation. A two-step d = 0 (first to VREFP and AVSS, then to VMID) would take the common-mode charge from the pins |
 
+## Crossings
+
+| Failure | Cause | Fix |
+|---|---|---|
+| phases failed at every crossing with 'unknown subckt level_shifter_hold' | the crossings configuration still had the cell list from before level_shifter_hold got its own cell | library list kept equal to that of signoff/adc.toml |
+| `make crossings` stopped in the logic build with 'mv: cannot stat build/logic/cosim/.so' | a second `make logic` ran at the same moment, and both recipes empty and build in build/logic/cosim | rerun once the other build had finished; open: the logic recipe could build in a folder of its own |
+| The passives crossing was first judged at -40 C for the clock generator | assumed from slow_cold being narrower than slow_hot | both temperatures run; 125 C is narrower (2.39 against 2.69 ns) |
+
 ## Switching
 
 | Failure | Cause | Fix |
