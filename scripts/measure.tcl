@@ -24,17 +24,25 @@ proc measure::ideal_code {vin} {
     return [expr {512.0 + $vin * 512.0}]
 }
 
-# worst |code - ideal| over conversions given as {vin code} pairs
-proc measure::code_error {conversions} {
+# code - ideal of each conversion given as {vin code} pairs
+proc measure::signed_errors {conversions} {
     if {[llength $conversions] == 0} {
         error "no conversions"
     }
-    set worst 0.0
+    set errors {}
     foreach conversion $conversions {
         lassign $conversion vin code
-        set error [expr {abs([measure::number $code] - [measure::ideal_code [measure::number $vin]])}]
-        if {$error > $worst} {
-            set worst $error
+        lappend errors [expr {[measure::number $code] - [measure::ideal_code [measure::number $vin]]}]
+    }
+    return $errors
+}
+
+# worst |code - ideal|
+proc measure::code_error {conversions} {
+    set worst 0.0
+    foreach error [measure::signed_errors $conversions] {
+        if {abs($error) > $worst} {
+            set worst [expr {abs($error)}]
         }
     }
     return $worst
@@ -42,15 +50,8 @@ proc measure::code_error {conversions} {
 
 # mean signed code error, the converter's offset in lsb
 proc measure::offset {conversions} {
-    if {[llength $conversions] == 0} {
-        error "no conversions"
-    }
-    set total 0.0
-    foreach conversion $conversions {
-        lassign $conversion vin code
-        set total [expr {$total + [measure::number $code] - [measure::ideal_code [measure::number $vin]]}]
-    }
-    return [expr {$total / [llength $conversions]}]
+    set errors [measure::signed_errors $conversions]
+    return [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
 }
 
 proc measure::power_mw {avdd_current avdd_volts reference_current reference_volts} {
