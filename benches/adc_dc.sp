@@ -75,7 +75,8 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 .csparam threshold={dvdd/2}
 
 .options klu
-.tran 1n {tfirst + 5.6*tconv} 0 5n
+* the last code arrives one cycle into the next conversion
+.tran 1n {tfirst + 5.2*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) v(xadc.cal) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
 .save v(xadc.xanalog.outp) v(xadc.xanalog.outn) v(xadc.hi) v(xadc.lo) v(xadc.force) v(xadc.force_hi)
 

@@ -214,7 +214,7 @@ module tb_adc_logic;
 
     {run_e, samp_e, cal_e, amp_a_e, amp_b_e, force_e, force_hi_e} = '0;
     {rst_a_e, rst_b_e} = 2'b11;
-    if (m < 16) begin
+    if (m < 12) begin
       run_e = 1'b1;
       samp_e = 1'b1;
     end
