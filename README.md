@@ -13,7 +13,28 @@ quasi-radix is a 10-bit, 500 kS/s cyclic ADC for general-purpose microcontroller
 
 ## Results
 
-RESULTS
+Every figure below comes from the clean-clone CI run of 2026-12-21 (`signoff run signoff/adc.toml`, revision before the last run-time trim), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup); ota_ac and noise use the core's cells from their schematics with the extracted wire loads; every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench, netlist |
+|---|---|---|---|---|---|---|
+| DC code error after calibration | at most 2 LSB | run stopped by its time limit | 1.2 LSB (codes 78, 410, 666, 973) | run stopped by its time limit | run stopped by its time limit | adc_dc, extracted core |
+| DC code error, mismatch samples at tt | at most 2 LSB | 0.6 and 0.8 LSB (samples 3, 4); sample 1 stopped at 51.75 us; sample 2 stopped by the time limit | | | | adc_dc, extracted core |
+| Calibrated radix x | printed | | 0.51639 | | | adc_dc, extracted core |
+| Over-range input (+1.05 V) | codes 1023 | | 1023, then -0.85 V codes 78 | | | adc_dc, extracted core |
+| Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | 0.031 mV | | | settle, extracted core |
+| OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac, schematic |
+| Differential phase margin | at least 60 deg | 88.2 deg | 89.8 deg | 89.1 deg | 87.4 deg | ota_ac, schematic |
+| Common-mode loop phase margin | at least 45 deg | 91.3 deg | 91.0 deg | 90.6 deg | 91.7 deg | ota_ac, schematic |
+| Drawn core, differential phase margin | at least 60 deg | 89.0 deg | 90.7 deg | 89.9 deg | 88.1 deg | core_ac (signoff/core.toml), extracted |
+| Reference buffers, smallest phase margin | at least 45 deg | 91.7 deg | 92.1 deg | 91.6 deg | 91.5 deg | buffer_ac, schematic |
+| Input-referred noise (estimate from .noise) | at most 200 uVrms at slow_hot | | 158 uVrms | | | noise, schematic |
+| OTA output common mode settled after start-up | at most 2 us | 1.17 us | 1.33 us | 1.17 us | 1.17 us | startup, extracted core |
+| Comparator threshold error | at most 80 mV | 0.27 mV | 0.51 mV | 0.19 mV | 0.19 mV | comparator, schematic |
+| Comparator threshold error, 8 mismatch samples | at most 80 mV | 4.7 to 13.1 mV | | | | comparator, schematic |
+| Analog power while converting | at most 3 mW at tt | run stopped | 1.83 mW (at 2.7 V) | | | adc_dc, extracted core |
+| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV | | | | mdac_cm (signoff sim), extracted core |
+
+The phases bench (clock generator, 22 level shifters and the real switch block, controls moving at the clock edges) gave gaps of 1.78 to 3.58 ns with no stuck phase and no misplaced pulse at the four corners and both supply crossings in its own runs (schematic). A single fast_cold run with the core drawn before its couplings were matched ran through in 81 minutes and coded 4.6 LSB off (offset -3.45 LSB, every cycle's residue about +35 mV off the ideal stage); the matched layout took slow_hot from 2.6 to 1.2 LSB. Rows not met, and the parts not built yet (the real-number model and its rows, the logic bench, the reset test, the OpenROAD flow, two planted faults and the datasheet), stand in signoff/pending.
 
 ## Ports
 
@@ -47,7 +68,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and 
 
 ## Run time
 
-RUNTIME
+One adc_dc run (about 61 us of the whole converter from power-up, about 900 transistors, the logic in d_cosim, reltol 1e-4, a 5 ns maximum step) takes 75 to 90 minutes of CPU, with about 40 s for each of its roughly 100 clocked cycles. That is far over the 15 minutes aimed at. In the clean-clone CI run the eight adc_dc runs (four corners, four mismatch samples) held the eight cores: slow_hot finished after 93 minutes and samples 3 and 4 after about 98, and the others reached the bench's limit of 100 minutes, because other runs shared the machine during its first hour. The last revision ends each run one cycle after its last code and clocks 12 warm-up cycles instead of 16, about 8 % less, so that the runs finish inside the limit on a machine of their own. The limit stays at 100 minutes, below a 50 % margin, because CI as a whole must finish within 120 minutes; the CI wall time is therefore expected at about 100 to 110 minutes, against the 45 aimed at.
 
 ## Repository
 
