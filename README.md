@@ -68,7 +68,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and 
 
 ## Run time
 
-One adc_dc run (about 61 us of the whole converter from power-up, about 900 transistors, the logic in d_cosim, reltol 1e-4, a 5 ns maximum step) takes 75 to 90 minutes of CPU, with about 40 s for each of its roughly 100 clocked cycles. That is far over the 15 minutes aimed at. In the clean-clone CI run the eight adc_dc runs (four corners, four mismatch samples) held the eight cores: slow_hot finished after 93 minutes and samples 3 and 4 after about 98, and the others reached the bench's limit of 100 minutes, because other runs shared the machine during its first hour. The last revision ends each run one cycle after its last code and clocks 12 warm-up cycles instead of 16, about 8 % less, so that the runs finish inside the limit on a machine of their own. The limit stays at 100 minutes, below a 50 % margin, because CI as a whole must finish within 120 minutes; That clean-clone CI run took 116 minutes in all (its spec check 6,856 s) and ended SIGNOFF FAIL, because the time-outs left analog_power and overrange_recovery without a value; both now stand in signoff/pending. On a machine of its own the trimmed run is expected at about 100 to 110 minutes, against the 45 aimed at.
+One adc_dc run (about 61 us of the whole converter from power-up, about 900 transistors, the logic in d_cosim, reltol 1e-4, a 5 ns maximum step) takes 75 to 90 minutes of CPU, with about 40 s for each of its roughly 100 clocked cycles. That is far over the 15 minutes aimed at. In the clean-clone CI run the eight adc_dc runs (four corners, four mismatch samples) held the eight cores: slow_hot finished after 93 minutes and samples 3 and 4 after about 98, and the others reached the bench's limit of 100 minutes, because other runs shared the machine during its first hour. The last revision ends each run one cycle after its last code and clocks 12 warm-up cycles instead of 16, about 8 % less, so that more of the runs finish inside the limit on a machine of their own. The limit is now 90 minutes, far below a 50 % margin, because CI as a whole must finish within 120 minutes and the clean-clone run came within 4 minutes of it; That clean-clone CI run took 116 minutes in all (its spec check 6,856 s) and ended SIGNOFF FAIL, because the time-outs left analog_power and overrange_recovery without a value; both now stand in signoff/pending. On a machine of its own the trimmed run is expected at about 100 to 110 minutes, against the 45 aimed at.
 
 ## Repository
 
