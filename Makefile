@@ -1,8 +1,11 @@
 LOGIC_SOURCES := rtl/adc_logic_cosim.sv rtl/adc_logic.sv
 
-.PHONY: all logic test test-logic adc signoff check layout png crossings
-
 all: logic
+
+# model, logic bench and flow rules
+include $(wildcard mk/*.mk)
+
+.PHONY: all logic test test-logic adc signoff check layout png crossings
 
 logic: build/adc_logic.so
 
