@@ -100,7 +100,7 @@ module analog_model (
   endfunction
 
   task automatic read_parameters(input string path);
-    int file, count, number;
+    int file, count, number, found;
     string line, name, extra;
     real value;
     string seen [$];
@@ -108,6 +108,7 @@ module analog_model (
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "analog_model: cannot open %s", path);
     number = 0;
+    found = 0;
     while ($fgets(line, file) > 0) begin
       number++;
       for (int i = 0; i < line.len(); i++)
@@ -122,6 +123,7 @@ module analog_model (
       foreach (seen[i])
         if (seen[i] == name) $fatal(1, "analog_model: %s line %0d repeats %s", path, number, name);
       seen.push_back(name);
+      found++;
 
       if (name == "ratio_a_p") ratio_a_p = value;
       else if (name == "ratio_a_n") ratio_a_n = value;
@@ -145,7 +147,7 @@ module analog_model (
       else $fatal(1, "analog_model: %s line %0d names unknown parameter %s", path, number, name);
     end
     $fclose(file);
-    if (seen.size() == 0) $fatal(1, "analog_model: %s sets no parameter", path);
+    if (found == 0) $fatal(1, "analog_model: %s sets no parameter", path);
 
     if (ratio_a_p <= 0.0 || ratio_a_n <= 0.0 || ratio_b_p <= 0.0 || ratio_b_n <= 0.0)
       $fatal(1, "analog_model: ratios must be positive");
