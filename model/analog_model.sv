@@ -93,15 +93,58 @@ module analog_model (
   endfunction
 
   // parameter file
-  function automatic bit blank(input string text);
-    for (int i = 0; i < text.len(); i++)
-      if (text[i] != " " && text[i] != "\t" && text[i] != "\n" && text[i] != "\r") return 1'b0;
-    return 1'b1;
+  // Lines are split and numbers checked by hand, because $sscanf counts
+  // trailing fields differently in Icarus and Verilator. White space is named
+  // by its codes, because Icarus reads the literal "\r" as the letter r.
+  function automatic bit space(input byte character);
+    return character == 8'd32 || character == 8'd9 || character == 8'd13 || character == 8'd10;
+  endfunction
+
+  // whitespace-separated fields of a line, the first two kept
+  task automatic split(input string text, output int count, output string first, output string second);
+    int start;
+    count = 0;
+    start = -1;
+    first = "";
+    second = "";
+    for (int i = 0; i <= text.len(); i++) begin
+      if (i == text.len() || space(text[i])) begin
+        if (start >= 0) begin
+          count++;
+          if (count == 1) first = text.substr(start, i - 1);
+          if (count == 2) second = text.substr(start, i - 1);
+        end
+        start = -1;
+      end else if (start < 0) begin
+        start = i;
+      end
+    end
+  endtask
+
+  function automatic bit numeric(input string text);
+    bit digits, point, exponent;
+    int i;
+    digits = 1'b0;
+    point = 1'b0;
+    exponent = 1'b0;
+    i = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    for (; i < text.len(); i++) begin
+      if (text[i] >= "0" && text[i] <= "9") digits = 1'b1;
+      else if (text[i] == "." && !point && !exponent) point = 1'b1;
+      else if ((text[i] == "e" || text[i] == "E") && digits && !exponent) begin
+        exponent = 1'b1;
+        digits = 1'b0;
+        if (i + 1 < text.len() && (text[i + 1] == "+" || text[i + 1] == "-")) i++;
+      end
+      else return 1'b0;
+    end
+    return digits;
   endfunction
 
   task automatic read_parameters(input string path);
-    int file, count, number, found;
-    string line, name, extra;
+    int file, number, found, fields;
+    string line, name, text;
     real value;
     string seen [$];
 
@@ -112,14 +155,16 @@ module analog_model (
     while ($fgets(line, file) > 0) begin
       number++;
       for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#" || line[i] == "\n") begin
+        if (line[i] == "#") begin
           line = line.substr(0, i - 1);
           break;
         end
-      if (blank(line)) continue;
+      split(line, fields, name, text);
+      if (fields == 0) continue;
 
-      count = $sscanf(line, "%s %f %s", name, value, extra);
-      if (count != 2) $fatal(1, "analog_model: %s line %0d not parsed: %s", path, number, line);
+      if (fields != 2 || !numeric(text))
+        $fatal(1, "analog_model: %s line %0d not parsed: %s", path, number, line);
+      void'($sscanf(text, "%f", value));
       foreach (seen[i])
         if (seen[i] == name) $fatal(1, "analog_model: %s line %0d repeats %s", path, number, name);
       seen.push_back(name);
