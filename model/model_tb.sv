@@ -31,6 +31,7 @@ module model_tb;
   // The half period is rounded to the 1 ps time step here, so that the sine
   // frequency below is computed from the clock that actually runs and the
   // record stays coherent.
+  /* verilator lint_off ZERODLY */
   initial begin
     void'($value$plusargs("clock_mhz=%f", clock_mhz));
     if (clock_mhz <= 0.0) $fatal(1, "model_tb: clock_mhz must be positive");
@@ -40,6 +41,7 @@ module model_tb;
       #(period / 2.0) clk = 1'b0;
     end
   end
+  /* verilator lint_on ZERODLY */
 
   // input of the running record, updated on every rising edge for the
   // sampling edge half a period later
