@@ -32,9 +32,16 @@ test-model: build/model/ideal_check.vvp
 		fi; \
 		echo "PASS $$file: $$expected"; \
 	done
+	! tclsh scripts/model.tcl --params $(MODEL_CASES)/drawn.txt --params-12mhz $(MODEL_CASES)/realistic_12mhz.txt \
+		--dir build/model/incomplete 2> build/model/incomplete.log
+	grep -q 'does not set ota_gain' build/model/incomplete.log
+	! env -u SIGNOFF_DIR tclsh scripts/model.tcl --dir build/model/no_parameters 2> build/model/no_parameters.log
+	grep -q 'give --params' build/model/no_parameters.log
 
 # the model on ideal and on hand-set parameters, outside signoff
 model: build/model/verilator/model_tb
 	tclsh scripts/model.tcl --ideal --binary $< --dir build/model/ideal
 	tclsh scripts/model.tcl --params $(MODEL_CASES)/realistic.txt --params-12mhz $(MODEL_CASES)/realistic_12mhz.txt \
 		--binary $< --dir build/model/realistic
+	tclsh scripts/model.tcl --params $(MODEL_CASES)/ratio_low.txt --params-12mhz $(MODEL_CASES)/ratio_low_12mhz.txt \
+		--binary $< --dir build/model/ratio_low

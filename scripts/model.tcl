@@ -5,6 +5,11 @@ source [file join [file dirname [info script]] spectrum.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable sources {rtl/adc_logic.sv model/analog_model.sv model/model_tb.sv}
+    variable names {
+        ratio_a_p ratio_a_n ratio_b_p ratio_b_n parasitic_a parasitic_b ota_gain
+        settle_error slew_v_per_ns amplify_ns threshold_hi threshold_lo offset
+        noise_sample noise_amplify vref
+    }
 
     # records: ramp hits a code, coherent sine cycles in samples
     variable hits 64
@@ -66,11 +71,38 @@ proc model::parameters {options directory} {
         set files [list [file join $directory params.txt] [file join $directory params_12mhz.txt]]
     }
     foreach file $files {
-        if {![file isfile $file] || [file size $file] == 0} {
-            error "no parameter file $file"
-        }
+        model::complete $file
     }
     return $files
+}
+
+# The model takes an omitted name as ideal, so a parameter file for figures
+# must name every term. The model itself rejects unknown names and bad lines.
+proc model::complete {file} {
+    variable names
+
+    if {![file isfile $file]} {
+        error "no parameter file $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set given {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $fields] > 0} {
+            lappend given [lindex $fields 0]
+        }
+    }
+    set missing {}
+    foreach name $names {
+        if {$name ni $given} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$file does not set [join $missing {, }]"
+    }
 }
 
 proc model::build {directory} {
