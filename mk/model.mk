@@ -17,9 +17,14 @@ build/model/ideal_check.vvp: $(MODEL_SOURCES) model/ideal_check_tb.sv
 	mkdir -p build/model
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
+build/model/model_tb.vvp: $(MODEL_SOURCES) model/model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
 # The ideal check runs bare and with the drawn values written out. Every
 # file under bad/ must stop the model with the message its first line expects.
-test-model: build/model/ideal_check.vvp
+# Icarus and Verilator must give the same codes with settling, slewing and noise.
+test-model: build/model/ideal_check.vvp build/model/model_tb.vvp build/model/verilator/model_tb
 	vvp -n build/model/ideal_check.vvp
 	vvp -n build/model/ideal_check.vvp +params=$(MODEL_CASES)/drawn.txt
 	@for file in $(MODEL_CASES)/bad/*.txt; do \
@@ -37,6 +42,11 @@ test-model: build/model/ideal_check.vvp
 	grep -q 'does not set ota_gain' build/model/incomplete.log
 	! env -u SIGNOFF_DIR tclsh scripts/model.tcl --dir build/model/no_parameters 2> build/model/no_parameters.log
 	grep -q 'give --params' build/model/no_parameters.log
+	vvp -n build/model/model_tb.vvp +params=$(MODEL_CASES)/realistic_12mhz.txt +clock_mhz=12 +seed=3 \
+		+sine=build/model/sine_icarus.txt > build/model/sine_icarus.log
+	build/model/verilator/model_tb +params=$(MODEL_CASES)/realistic_12mhz.txt +clock_mhz=12 +seed=3 \
+		+sine=build/model/sine_verilator.txt > build/model/sine_verilator.log
+	cmp build/model/sine_icarus.txt build/model/sine_verilator.txt
 
 # the model on ideal and on hand-set parameters, outside signoff
 model: build/model/verilator/model_tb

@@ -97,7 +97,7 @@ tests/spectrum.test checks these against signals with known answers: an ideal 10
 
 | Command | What it does |
 |---|---|
-| `make test-model` | ideal check in Icarus, bare and with drawn.txt, and every file in bad/ rejected with its message |
+| `make test-model` | ideal check in Icarus, bare and with drawn.txt, every file in bad/ rejected with its message, model.tcl stopped by an incomplete file, and the same 12 MHz sine codes from Icarus and Verilator with realistic_12mhz.txt and seed 3 |
 | `make model` | builds the Verilator model and runs scripts/model.tcl on ideal parameters, realistic.txt and ratio_low.txt (build/model/ideal, realistic, ratio_low) |
 | `tclsh scripts/model.tcl --params FILE --params-12mhz FILE` | one run on given parameter files, in build/model/run or `--dir DIR`, `--seed N`, `--binary FILE` for a built model |
 | `tclsh scripts/model.tcl --ideal` | one run without parameters |
