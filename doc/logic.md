@@ -1,0 +1,102 @@
+# Logic verification
+
+The sequencer, calibration and correction logic (rtl/adc_logic.sv) is checked by three runs besides its own test (tests/logic/tb_adc_logic.sv, `make test-logic`). A self-checking testbench runs it around the real-number stage model, a reset test runs it from an all-unknown start in Icarus, and the kit's OpenROAD flow places, routes and times it. Each run is a command bench of signoff/adc.toml (logic_bench, logic_reset and flow) with its rows at the tt corner alone, because no analog corner changes a digital simulation, and the flow times both Liberty corners itself. Each script prints its figures as `name = number` and exits non-zero when a build, a simulation, a tool or a report fails.
+
+| Make target | Script | Figures |
+|---|---|---|
+| `make logic-bench` | scripts/logic_bench.tcl | failures |
+| `make logic-reset` | scripts/logic_reset.tcl | unknown_outputs |
+| `make flow` | scripts/flow.tcl | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
+
+## Testbench around the model
+
+tests/logic/tb_logic_bench.sv connects adc_logic to analog_model (model/analog_model.sv) and runs them in Icarus at 6 MHz. The model reads tests/cases/logic_bench/params.txt, a stage that is off its drawn values but has no noise, so that every check has exactly one answer.
+
+| Parameter | Value | Drawn |
+|---|---|---|
+| ratio_a_p, ratio_a_n | 0.9395, 0.9390 | 0.9375 |
+| ratio_b_p, ratio_b_n | 0.9385, 0.9380 | 0.9375 |
+| parasitic_a, parasitic_b | 0.06 | |
+| ota_gain | 4000 | |
+| settle_error | 2.5e-4 at 79 ns | |
+| threshold_hi, threshold_lo | +0.27 V, -0.23 V | +/-0.25 V |
+| offset | 0.5 mV | |
+
+The testbench pairs every sampled input with the code that comes out for it and with its d12, which the comparators give in the next conversion's cycle 0. A code is right when it lies within 2 LSB of vin/LSB + 512, clipped to 0 and 1023.
+
+| Check | Passes when |
+|---|---|
+| calibration | cal_done rises after exactly two forced conversions, one with force_hi, and every restart takes as many cycles as the power-up (266) |
+| radix | x lies within 3e-4 of the span between 1/G of array A and of array B, with G computed from the model's parameters as the model applies them (ratios, parasitic, OTA gain, settling) |
+| DC inputs | -0.85, -0.2, +0.3 and +0.9 V code right |
+| over-range | +1.05 V codes 1023, and -0.85 V sampled in the very next conversion codes right |
+| back to back | one input sampled in two conversions in a row, with d12 not 0 in both, gives equal codes and both are right (the first of six candidate inputs with d12 not 0 is used) |
+| reset in a conversion | rst_n falls 5 cycles into a conversion: every control goes idle and cal_done falls at once, then calibration, radix and the next two codes pass as above |
+| reset in the search | rst_n falls 60 cycles after the second forced conversion, with run low and cal_done low: the same checks |
+| stray codes | no valid without a sampled input |
+
+The script prints every failed check and `failures = N`. It fails when the count disagrees with the FAIL and PASS lines, when no check ran, or when the model stops on its parameter file. tests/logic_bench.test runs the logic, the planted fault below, a missing and a garbled parameter file, and the parser on known text.
+
+### Planted fault
+
+tests/faults/parity_after_array_a.patch toggles the decision parity after the odd decisions instead of the even ones, so the code sum and the calibration record weigh the decisions with p = + - - + + ... The radix search then ends at its upper bound (x = 0.55999), every code is wrong, and logic_bench reports 14 failures. The two back-to-back codes still agree with each other (573 against an ideal 575.2) but fail their 2 LSB test.
+
+## Reset test
+
+tests/logic/tb_logic_reset.sv starts with every register and input unknown, holds rst_n low for 4 cycles, and then feeds the decisions from a fixed pseudo-random sequence for 400 cycles, through the wait, the calibration, the search and the first conversions. Each of the 49 output bits is read at every clock edge before the registers update and again 1 ns after, and a bit counts once if it was ever x or z. The script prints the names of the unknown bits and `unknown_outputs = N`. tests/logic_reset.test runs it on fixtures of the same ports in tests/cases/logic_reset/, where one register without reset (cal_done) counts 1 and a bus without reset (code_uncal) counts 10, and on a source that does not compile, which must fail.
+
+## OpenROAD flow
+
+scripts/flow.tcl empties build/flow, runs the flow (/opt/orfs/flow, platform ihp-sg13g2, `make finish`) on rtl/adc_logic.sv with flow/config.mk and flow/constraint.sdc on two cores, and reads its results. Yosys reads the source through read_slang.
+
+| Setting | Value |
+|---|---|
+| corners repaired | CORNERS = slow fast, sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C |
+| derate | 5 % (set_timing_derate -early 0.95, -late 1.05) |
+| clock | 166.667 ns on clk |
+| hold margin | HOLD_SLACK_MARGIN = 0.1 ns |
+| synthesis | SYNTH_OPERATIONS_ARGS = -booth, ABC_AREA = 1 |
+| floorplan | CORE_UTILIZATION = 40, PLACE_DENSITY = 0.6 |
+| clock tree | CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100 |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), layer adjustment 0.3 (flow/fastroute.tcl) |
+| fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+
+The flow's default parallel-prefix adders kept ABC busy for more than 6 minutes on the radix multiplier (24 by 19 bits), so the multiplier is Booth-coded with ripple adders. Synthesis then gives 4,642 cells (235 flip-flops, 51,821 um2).
+
+### Constraints
+
+The logic uses both clock edges. The phase-2 controls and the state leave on the rising edge, and rst_a, rst_b and the decision registers change on the falling edge. With one clock, OpenSTA times every path between the two edges against half the period (the falling-edge registers are clocked by clk'), so no exception is written. Each port gets 20 % of the period as external delay (33.3 ns) against the edge at which its far end captures it.
+
+| Ports | Direction | Captured at |
+|---|---|---|
+| rst_n, hi, lo | input | launched at the rising edge; hi and lo are taken at the falling edge |
+| run, samp_in, cal, amp_a, amp_b, force_d1, force_hi | output | falling edge, where the clock generator's phase-1 latches close |
+| rst_a, rst_b | output | rising edge, where the phase-2 latches close |
+| valid, cal_done, code, code_uncal, radix | output | rising edge |
+
+The reset is timed as an input synchronous to CLK, so the recovery and removal checks of the reset flops are included. The worst setup path at both corners is the recovery check of rst_n at a falling-edge flop (decision_hi), a half-cycle path.
+
+### Timing and routing figures
+
+After the flow the script times the routed netlist (6_final.v) with the parasitics that OpenRCX extracted from the routed layout (6_final.spef) and flow/constraint.sdc in OpenSTA, once with the slow Liberty alone and once with the fast Liberty alone. It reads the worst setup and hold slack from each run, and counts the detailed router's violations from its report (5_route_drc.rpt), which must agree with the last count in the router's log. A missing report or netlist, an unreadable or infinite slack, an error line in a timing run, or a report that disagrees with the log is a failure. tests/flow.test holds the parsers to known reports.
+
+## Results
+
+The logic figures come from the RTL around the real-number model. The flow figures come from the routed layout with its extracted parasitics.
+
+| Figure | Value | Run |
+|---|---|---|
+| logic_bench.failures | 0 of 22 checks | `make logic-bench` |
+| calibrated radix x | 0.515999 (1/G: array A 0.516050, array B 0.516316) | same run |
+| codes at -0.85, -0.2, +0.3, +0.9 V | 77, 410, 666, 973 (ideal 76.8, 409.6, 665.6, 972.8) | same run |
+| +1.05 V, then -0.85 V | 1023, then 77 | same run |
+| back to back at +0.1234 V | 575 and 575, d12 = -1 in both | same run |
+| logic_bench.failures with the planted fault | 14 | `tclsh scripts/logic_bench.tcl COPY/rtl/adc_logic.sv tests/cases/logic_bench/params.txt` on a copy with the patch applied |
+| logic_reset.unknown_outputs | 0 of 49 bits, 799 edges | `make logic-reset` |
+| flow.route_violations | 0 | `make flow` |
+| flow.setup_slack_slow_ns | 48.806 ns | same run |
+| flow.hold_slack_slow_ns | 0.424 ns | same run |
+| flow.setup_slack_fast_ns | 49.517 ns | same run |
+| flow.hold_slack_fast_ns | 0.179 ns | same run |
+
+The flow took 800 s on two cores with the machine shared (824 s under `signoff sim`, 23 minutes of CPU), 591 s of it in detailed routing, which converged from 1,170 violations to none in five iterations. Two runs gave the same figures. The logic bench and the reset test take about 2 s each.
