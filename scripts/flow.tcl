@@ -21,7 +21,7 @@ proc flow::read_file {path} {
     return $text
 }
 
-# runs a command with its output in a log; a non-zero exit or a signal is an error
+# output into a log, and a non-zero exit or a signal is an error
 proc flow::run {log args} {
     if {[catch {exec {*}$args >& $log} message options]} {
         set code [lindex [dict get $options -errorcode] 0]

@@ -4,7 +4,7 @@ namespace eval logic_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# runs a command and returns its output; a non-zero exit or a signal is an error
+# a non-zero exit or a signal is an error
 proc logic_bench::run {args} {
     if {[catch {exec {*}$args 2>@1} output options]} {
         set code [lindex [dict get $options -errorcode] 0]

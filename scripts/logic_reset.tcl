@@ -4,7 +4,7 @@ namespace eval logic_reset {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# runs a command and returns its output; a non-zero exit or a signal is an error
+# a non-zero exit or a signal is an error
 proc logic_reset::run {args} {
     if {[catch {exec {*}$args 2>@1} output options]} {
         set code [lindex [dict get $options -errorcode] 0]
@@ -15,7 +15,7 @@ proc logic_reset::run {args} {
     return $output
 }
 
-# the single count that the testbench prints, checked against its edge count
+# the single count that the testbench prints, from a run that checked some edges
 proc logic_reset::parse {output} {
     set counts [regexp -all -inline -line {^unknown_outputs = (\d+)$} $output]
     if {[llength $counts] != 2} {

@@ -143,7 +143,7 @@ module tb_logic_bench;
     repeat (3) @(posedge clk);
   endtask
 
-  // convert inputs back to back; the returned index is that of the first
+  // sampling edges and codes, with limits in clock cycles
   task automatic wait_sample(output int index);
     int previous, cycles;
 
@@ -171,6 +171,7 @@ module tb_logic_bench;
     if (index >= 0) wait_result(index);
   endtask
 
+  // two inputs in consecutive conversions, indexed by the first
   task automatic convert_pair(input real first, input real second, output int index);
     int second_index;
 

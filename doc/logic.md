@@ -35,6 +35,8 @@ The testbench pairs every sampled input with the code that comes out for it and 
 | reset in the search | rst_n falls 60 cycles after the second forced conversion, with run low and cal_done low: the same checks |
 | stray codes | no valid without a sampled input |
 
+The 2 LSB tests catch a wrong weight on any decision, d12 included (a d12 weighted 1 - x instead of x^11 (1 - x) moves codes by up to 248 LSB). A wrong sign on d12 alone moves a code by at most 0.34 LSB at x = 0.516, which no check here can see.
+
 The script prints every failed check and `failures = N`. It fails when the count disagrees with the FAIL and PASS lines, when no check ran, or when the model stops on its parameter file. tests/logic_bench.test runs the logic, the planted fault below, a missing and a garbled parameter file, and the parser on known text.
 
 ### Planted fault
