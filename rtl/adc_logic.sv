@@ -23,7 +23,7 @@ module adc_logic (
   localparam int WIDTH = 24;
 
   localparam int WAIT_CYCLES = 96;
-  localparam int WARM_CYCLES = 12;
+  localparam int WARM_CYCLES = 16;
   localparam int EVALUATIONS = 12;
 
   // radix limits and drawn radix 16/31, as 18-bit fractions

@@ -204,6 +204,7 @@ module tb_adc_logic;
   endtask
 
   // control sequence from reset, cycle m starting at the m-th rising edge
+  localparam int WARM = 16;
   localparam int CAL_START = 96;
   localparam int TAIL = CAL_START + 24;
   localparam int CONVERT_START = TAIL + 1 + 12 * 12;
@@ -214,7 +215,7 @@ module tb_adc_logic;
 
     {run_e, samp_e, cal_e, amp_a_e, amp_b_e, force_e, force_hi_e} = '0;
     {rst_a_e, rst_b_e} = 2'b11;
-    if (m < 12) begin
+    if (m < WARM) begin
       run_e = 1'b1;
       samp_e = 1'b1;
     end
