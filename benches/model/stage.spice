@@ -1,0 +1,31 @@
+* supplies, reference and bias, at their final values from the operating point
+vsupply avdd 0 {vdd}
+vlogic dvdd 0 {dvdd}
+vref reference 0 1.0
+rref reference vrefp 25
+cref vrefp 0 100n
+ibias avdd ibias 10u
+rbias avdd ibias 10meg
+xbias avdd 0 ibias vrefp vbp vbpc vbnc vbn vcmbias vcm vx vmid bias
+
+* stage input, 100 ohm a side from the sources of the schedule
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+* ota, cmfb and arrays
+xcore avdd 0 sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
++ vbp vbpc vbnc vbn vcm vcmbias ph1 ph1b ph2 ph2b cmctl core
+
+xswitch avdd 0 inp inn vcm vx vrefp vmid sump sumn outp outn
++ at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
++ ph1 ph1b a_top a_topb a_sum a_sumb a_in a_inb a_vcm a_vcmb a_res a_resb a_fb a_fbb
++ a_dp a_dpb a_dn a_dnb a_dz a_dzb b_top b_topb b_sum b_sumb b_vcm b_vcmb b_res b_resb
++ b_fb b_fbb b_dp b_dpb b_dn b_dnb b_dz b_dzb cin cinb mdac_switches
+
+* sub-adc as the stage's load, the low comparator with its inputs swapped
+xhigh avdd 0 inp inn outp outn vrefp vcm hi_a hi_ab ph1 ph1b ph2e ph2eb cin cinb cres cresb comparator
+xlow avdd 0 inn inp outn outp vrefp vcm lo_a lo_ab ph1 ph1b ph2e ph2eb cin cinb cres cresb comparator
+xdown_hi avdd 0 dvdd 0 hi_a hi level_shifter_down
+xdown_lo avdd 0 dvdd 0 lo_a lo level_shifter_down
+cbridge_hi hi 0 5f
+cbridge_lo lo 0 5f

@@ -1,0 +1,18 @@
+stage residue for a schedule of inputs and decisions, with a held full-scale step at its end
+
+.include spice/bias.spice
+.include spice/mdac_switches.spice
+.include spice/comparator.spice
+.include spice/level_shifter_down.spice
+.include benches/model/stage.spice
+
+.options klu rshunt=1e12
+.save v(outp) v(outn)
+
+.control
+tran 0.5n $&tend 0 5n
+let residue = v(outp) - v(outn)
+wrdata step.txt residue
+echo "result_end $&tend"
+.endc
+.end
