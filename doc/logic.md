@@ -101,4 +101,4 @@ The logic figures come from the RTL around the real-number model. The flow figur
 | flow.setup_slack_fast_ns | 49.517 ns | same run |
 | flow.hold_slack_fast_ns | 0.179 ns | same run |
 
-The flow took 800 s on two cores with the machine shared (824 s under `signoff sim`, 23 minutes of CPU), 591 s of it in detailed routing, which converged from 1,170 violations to none in five iterations. Two runs gave the same figures. The logic bench and the reset test take about 2 s each.
+The flow took 800 s on two cores with the machine shared (824 s under `signoff sim`, 23 minutes of CPU), 591 s of it in detailed routing, which converged from 1,170 violations to none in five iterations. Two runs gave the same figures. A run at 30 % utilization routed in 448 s with every slack within 0.2 ns of these, and was not kept because its die is a third larger. The logic bench and the reset test take about 2 s each.
