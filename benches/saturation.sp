@@ -15,18 +15,62 @@ saturation margin of the ota devices after the idle wait, in phase 1 and in the 
 .csparam half={tclk/2}
 .csparam tend={t0+2*tclk-3n}
 .options klu
+
+* ota replica
+* the extracted core renumbers its devices, so vsat (vds - vdsat) is read from a second ota,
+* whose ports and inner nets are driven by sources that follow the stage's own nets. The
+* replica loads no net of the stage.
+xreplica copy_avdd 0 copy_inp copy_inn copy_outp copy_outn copy_cmctl
++ copy_vbp copy_vbpc copy_vbnc copy_vbn ota
+
+* the core's sumn drives the ota's inp
+ecopy_avdd copy_avdd 0 avdd 0 1
+ecopy_inp copy_inp 0 xanalog.sumn 0 1
+ecopy_inn copy_inn 0 xanalog.sump 0 1
+ecopy_outp copy_outp 0 xanalog.outp 0 1
+ecopy_outn copy_outn 0 xanalog.outn 0 1
+ecopy_cmctl copy_cmctl 0 xanalog.cmctl 0 1
+ecopy_vbp copy_vbp 0 xanalog.vbp 0 1
+ecopy_vbpc copy_vbpc 0 xanalog.vbpc 0 1
+ecopy_vbnc copy_vbnc 0 xanalog.vbnc 0 1
+ecopy_vbn copy_vbn 0 xanalog.vbn 0 1
+
+* inner nets, xota_tail in the extracted core and xota.tail in the schematic one.
+* The name that the netlist lacks becomes a bench node held at 0 V by its resistor, so
+* each sum follows the name that exists. The post step checks that exactly one does.
+rabsent_tail_extracted xanalog.xcore.xota_tail 0 1t
+rabsent_tail_schematic xanalog.xcore.xota.tail 0 1t
+rabsent_foldp_extracted xanalog.xcore.xota_foldp 0 1t
+rabsent_foldp_schematic xanalog.xcore.xota.foldp 0 1t
+rabsent_foldn_extracted xanalog.xcore.xota_foldn 0 1t
+rabsent_foldn_schematic xanalog.xcore.xota.foldn 0 1t
+rabsent_srcp_extracted xanalog.xcore.xota_srcp 0 1t
+rabsent_srcp_schematic xanalog.xcore.xota.srcp 0 1t
+rabsent_srcn_extracted xanalog.xcore.xota_srcn 0 1t
+rabsent_srcn_schematic xanalog.xcore.xota.srcn 0 1t
+bcopy_tail xreplica.tail 0 v = v(xanalog.xcore.xota_tail) + v(xanalog.xcore.xota.tail)
+bcopy_foldp xreplica.foldp 0 v = v(xanalog.xcore.xota_foldp) + v(xanalog.xcore.xota.foldp)
+bcopy_foldn xreplica.foldn 0 v = v(xanalog.xcore.xota_foldn) + v(xanalog.xcore.xota.foldn)
+bcopy_srcp xreplica.srcp 0 v = v(xanalog.xcore.xota_srcp) + v(xanalog.xcore.xota.srcp)
+bcopy_srcn xreplica.srcn 0 v = v(xanalog.xcore.xota_srcn) + v(xanalog.xcore.xota.srcn)
+
 .save v(xanalog.a_sum) v(xanalog.outp) v(xanalog.outn) v(xanalog.sump) v(xanalog.sumn)
-.save @n.xanalog.xcore.xota.xtail.nsg13_hv_pmos[vsat]
-.save @n.xanalog.xcore.xota.xinp.nsg13_hv_pmos[vsat]
-.save @n.xanalog.xcore.xota.xinn.nsg13_hv_pmos[vsat]
-.save @n.xanalog.xcore.xota.xsinkp.nsg13_hv_nmos[vsat]
-.save @n.xanalog.xcore.xota.xsinkn.nsg13_hv_nmos[vsat]
-.save @n.xanalog.xcore.xota.xcasnp.nsg13_hv_nmos[vsat]
-.save @n.xanalog.xcore.xota.xcasnn.nsg13_hv_nmos[vsat]
-.save @n.xanalog.xcore.xota.xcaspp.nsg13_hv_pmos[vsat]
-.save @n.xanalog.xcore.xota.xcaspn.nsg13_hv_pmos[vsat]
-.save @n.xanalog.xcore.xota.xloadp.nsg13_hv_pmos[vsat]
-.save @n.xanalog.xcore.xota.xloadn.nsg13_hv_pmos[vsat]
+.save v(xanalog.xcore.xota_tail) v(xanalog.xcore.xota.tail)
+.save v(xanalog.xcore.xota_foldp) v(xanalog.xcore.xota.foldp)
+.save v(xanalog.xcore.xota_foldn) v(xanalog.xcore.xota.foldn)
+.save v(xanalog.xcore.xota_srcp) v(xanalog.xcore.xota.srcp)
+.save v(xanalog.xcore.xota_srcn) v(xanalog.xcore.xota.srcn)
+.save @n.xreplica.xtail.nsg13_hv_pmos[vsat]
+.save @n.xreplica.xinp.nsg13_hv_pmos[vsat]
+.save @n.xreplica.xinn.nsg13_hv_pmos[vsat]
+.save @n.xreplica.xsinkp.nsg13_hv_nmos[vsat]
+.save @n.xreplica.xsinkn.nsg13_hv_nmos[vsat]
+.save @n.xreplica.xcasnp.nsg13_hv_nmos[vsat]
+.save @n.xreplica.xcasnn.nsg13_hv_nmos[vsat]
+.save @n.xreplica.xcaspp.nsg13_hv_pmos[vsat]
+.save @n.xreplica.xcaspn.nsg13_hv_pmos[vsat]
+.save @n.xreplica.xloadp.nsg13_hv_pmos[vsat]
+.save @n.xreplica.xloadn.nsg13_hv_pmos[vsat]
 
 .control
 * cases: common mode 0.2 v high with d = +1 and -1 at full-scale residue, 0.2 v low with d = 0
@@ -47,6 +91,13 @@ foreach name $case_names
   reset
   tran 0.5n $&tend 0 20n
 
+  * largest level of each inner net under either name
+  foreach net tail foldp foldn srcp srcn
+    let extracted = vecmax(abs(v(xanalog.xcore.xota_$net)))
+    let schematic = vecmax(abs(v(xanalog.xcore.xota.$net)))
+    echo "result_net $name $net $&extracted $&schematic"
+  end
+
   * windows: end of the idle wait, cycle 0 phase 2 (outputs shorted), cycle 1 phase 1,
   * and the amplify phase from 10 ns on
   meas tran tamp when v(xanalog.a_sum)=$&threshold rise=1 td=$&cycle1
@@ -62,7 +113,7 @@ foreach name $case_names
   let summing_high = vecmax(summing * amplifying - 10 * (1 - amplifying))
   echo "result_case $name $case_vin[$position] $case_decision[$position] $&residue_at_70ns $&summing_low $&summing_high"
   foreach window idle sampling resetting amplifying
-    foreach vector @n.xanalog.xcore.xota.xtail.nsg13_hv_pmos[vsat] @n.xanalog.xcore.xota.xinp.nsg13_hv_pmos[vsat] @n.xanalog.xcore.xota.xinn.nsg13_hv_pmos[vsat] @n.xanalog.xcore.xota.xsinkp.nsg13_hv_nmos[vsat] @n.xanalog.xcore.xota.xsinkn.nsg13_hv_nmos[vsat] @n.xanalog.xcore.xota.xcasnp.nsg13_hv_nmos[vsat] @n.xanalog.xcore.xota.xcasnn.nsg13_hv_nmos[vsat] @n.xanalog.xcore.xota.xcaspp.nsg13_hv_pmos[vsat] @n.xanalog.xcore.xota.xcaspn.nsg13_hv_pmos[vsat] @n.xanalog.xcore.xota.xloadp.nsg13_hv_pmos[vsat] @n.xanalog.xcore.xota.xloadn.nsg13_hv_pmos[vsat]
+    foreach vector @n.xreplica.xtail.nsg13_hv_pmos[vsat] @n.xreplica.xinp.nsg13_hv_pmos[vsat] @n.xreplica.xinn.nsg13_hv_pmos[vsat] @n.xreplica.xsinkp.nsg13_hv_nmos[vsat] @n.xreplica.xsinkn.nsg13_hv_nmos[vsat] @n.xreplica.xcasnp.nsg13_hv_nmos[vsat] @n.xreplica.xcasnn.nsg13_hv_nmos[vsat] @n.xreplica.xcaspp.nsg13_hv_pmos[vsat] @n.xreplica.xcaspn.nsg13_hv_pmos[vsat] @n.xreplica.xloadp.nsg13_hv_pmos[vsat] @n.xreplica.xloadn.nsg13_hv_pmos[vsat]
       let margin = vecmin($vector * $window + 10 * (1 - $window))
       echo "result_margin $name $window $vector $&margin"
     end

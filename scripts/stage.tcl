@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval stage {
     variable windows {idle sampling resetting amplifying}
+    variable inner_nets {tail foldp foldn srcp srcn}
 }
 
 # residue of an ideal stage at G = 31/16 and vref = 1 V
@@ -9,12 +10,55 @@ proc stage::ideal_residue {vin decision} {
     return [expr {1.9375 * $vin - 0.9375 * $decision}]
 }
 
-# device name from a saved operating-point vector such as @n.xanalog.xcore.xota.xinp.nsg13_hv_pmos[vsat]
+# device name from a saved operating-point vector such as @n.xreplica.xinp.nsg13_hv_pmos[vsat]
 proc stage::device {vector} {
     if {![regexp {\.(x[^.]+)\.n[^.]+\[vsat\]$} $vector -> device]} {
         error "not a device margin: '$vector'"
     }
     return $device
+}
+
+# netlist of the core from the largest level of each inner ota net under its extracted name
+# (xota_tail) and its schematic name (xota.tail), of which exactly one may exist
+proc stage::netlist {log cases} {
+    variable inner_nets
+    set forms [dict create]
+    foreach record [measure::records $log result_net] {
+        if {[llength $record] != 4} {
+            error "garbled net record: $record"
+        }
+        lassign $record name net extracted schematic
+        if {$name ni $cases} {
+            error "net of an unknown case: $name"
+        }
+        if {$net ni $inner_nets} {
+            error "unknown inner net: $net"
+        }
+        set extracted [measure::number $extracted]
+        set schematic [measure::number $schematic]
+        if {$extracted > 0.1 && abs($schematic) < 1e-3} {
+            dict set forms $name $net extracted
+        } elseif {$schematic > 0.1 && abs($extracted) < 1e-3} {
+            dict set forms $name $net schematic
+        } else {
+            error "case $name: net $net reaches $extracted V as xota_$net and $schematic V as xota.$net"
+        }
+    }
+
+    set found {}
+    foreach name $cases {
+        foreach net $inner_nets {
+            if {![dict exists $forms $name $net]} {
+                error "case $name has no level for net $net"
+            }
+            lappend found [dict get $forms $name $net]
+        }
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        error "inner nets under both names in one run"
+    }
+    return $found
 }
 
 # smallest vds - vdsat over every case, window and device of the saturation run
@@ -40,6 +84,7 @@ proc stage::saturation {log} {
     if {[llength $cases] == 0} {
         error "no case records"
     }
+    set netlist [stage::netlist $log $cases]
 
     set margins [dict create]
     foreach record [measure::records $log result_margin] {
@@ -96,17 +141,18 @@ proc stage::saturation {log} {
     lappend figures margin_min_mv [expr {[lindex $worst 0] * 1e3}]
     lappend figures summing_low_v [tcl::mathfunc::min {*}$summing_low]
     lappend figures summing_high_v [tcl::mathfunc::max {*}$summing_high]
-    return [list $figures [lrange $worst 1 end]]
+    return [list $figures [lrange $worst 1 end] $netlist]
 }
 
 proc stage::main {bench} {
     set log [measure::read_log]
     switch -- $bench {
         saturation {
-            lassign [stage::saturation $log] figures worst
+            lassign [stage::saturation $log] figures worst netlist
             measure::print $figures
             lassign $worst device name window
             puts "smallest margin: $device, case $name, $window window"
+            puts "core netlist: $netlist"
         }
         default {
             error "unknown bench: $bench"
