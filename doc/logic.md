@@ -63,7 +63,7 @@ scripts/flow.tcl empties build/flow, runs the flow (/opt/orfs/flow, platform ihp
 | tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), layer adjustment 0.3 (flow/fastroute.tcl) |
 | fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
 
-The flow's default parallel-prefix adders kept ABC busy for more than 6 minutes on the radix multiplier (24 by 19 bits), so the multiplier is Booth-coded with ripple adders. Synthesis then gives 4,642 cells (235 flip-flops, 51,821 um2).
+The flow's default parallel-prefix adders kept ABC busy for more than 6 minutes on the radix multiplier (24 by 19 bits), so the multiplier is Booth-coded with ripple adders. Synthesis then gives 4,515 cells (235 flip-flops, 51,583 um2).
 
 ### Constraints
 
@@ -76,7 +76,7 @@ The logic uses both clock edges. The phase-2 controls and the state leave on the
 | rst_a, rst_b | output | rising edge, where the phase-2 latches close |
 | valid, cal_done, code, code_uncal, radix | output | rising edge |
 
-The reset is timed as an input synchronous to CLK, so the recovery and removal checks of the reset flops are included. The worst setup path at both corners is the recovery check of rst_n at a falling-edge flop (decision_hi), a half-cycle path.
+The reset is timed as an input synchronous to CLK, so the recovery and removal checks of the reset flops are included. The worst setup path at both corners is the recovery check of rst_n at a falling-edge flop (decision_hi or decision_lo), a half-cycle path.
 
 ### Timing and routing figures
 
@@ -95,10 +95,10 @@ The logic figures come from the RTL around the real-number model. The flow figur
 | back to back at +0.1234 V | 575 and 575, d12 = -1 in both | same run |
 | logic_bench.failures with the planted fault | 14 | `tclsh scripts/logic_bench.tcl COPY/rtl/adc_logic.sv tests/cases/logic_bench/params.txt` on a copy with the patch applied |
 | logic_reset.unknown_outputs | 0 of 49 bits, 799 edges | `make logic-reset` |
-| flow.route_violations | 0 | `make flow` |
-| flow.setup_slack_slow_ns | 48.806 ns | same run |
-| flow.hold_slack_slow_ns | 0.424 ns | same run |
-| flow.setup_slack_fast_ns | 49.517 ns | same run |
-| flow.hold_slack_fast_ns | 0.179 ns | same run |
+| flow.route_violations | 0 | `tclsh scripts/flow.tcl` (`make flow`) |
+| flow.setup_slack_slow_ns | 48.997 ns | same run |
+| flow.hold_slack_slow_ns | 0.432 ns | same run |
+| flow.setup_slack_fast_ns | 49.555 ns | same run |
+| flow.hold_slack_fast_ns | 0.183 ns | same run |
 
-The flow took 800 s on two cores with the machine shared (824 s under `signoff sim`, 23 minutes of CPU), 591 s of it in detailed routing, which converged from 1,170 violations to none in five iterations. Two runs gave the same figures. A run at 30 % utilization routed in 448 s with every slack within 0.2 ns of these, and was not kept because its die is a third larger. The logic bench and the reset test take about 2 s each.
+The flow took 730 s on two cores with the machine shared (21 minutes of CPU), 510 s of it in detailed routing, which converged from 1,305 violations to none in five iterations. On the revision before the warm-up grew from 12 to 16 clocked cycles, two runs at 40 % utilization gave equal figures in 800 and 824 s, and a run at 30 % utilization routed in 448 s instead of 591 s with every slack within 0.2 ns. That setting was not kept, because its die is a third larger. The logic bench and the reset test take about 2 s each.
