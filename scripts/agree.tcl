@@ -119,7 +119,7 @@ proc agree::main {} {
     model_params::main
     set points [agree::points]
     set period [model_params::period_ns 6e6]
-    lassign [model_params::schedule [agree::cycles $points] $period 0.0 $vdd] sources times end
+    lassign [model_params::schedule [agree::cycles $points] $period $model_params::start_ns $vdd] sources times end
     # the last residue is read just after its cycle ends
     append sources "\n.csparam tend=[format %.6e [expr {($end + 10.0) * 1e-9}]]"
     file delete [file join $dir agree.txt]

@@ -12,6 +12,10 @@ namespace eval model_params {
     variable early_fall 0.3
     variable late_fall 1.3
 
+    # the first cycle starts before zero, so that its reset switches give every plate and
+    # summing node a dc path in the operating point
+    variable start_ns -10.0
+
     # bench reference
     variable vref 1.0
 }
@@ -113,24 +117,36 @@ proc model_params::schedule {cycles period_ns start_ns vdd} {
         set time $next
     }
 
+    # a first pulse that rises before zero holds its switches closed in the operating point
     set lines {}
     foreach control $controls {
-        set high {}
-        set low {}
-        set last -1.0
+        set high [list 0 0]
+        set low [list 0 {{vdd}}]
+        set last -1e9
         foreach {rise fall} $pulses($control) {
             if {$rise <= $last} {
                 error "$control: pulses overlap at [format %.1f $rise] ns"
             }
-            lappend high [format %.3fn $rise] 0 [format %.3fn [expr {$rise + $edge}]] {{vdd}}
+            if {$rise + $edge <= 0.0} {
+                if {$last > -1e9 || $fall <= 0.0} {
+                    error "$control: only its first pulse may start before zero"
+                }
+                set high [list 0 {{vdd}}]
+                set low [list 0 0]
+            } else {
+                if {$rise <= 0.0} {
+                    error "$control: a pulse rises across zero"
+                }
+                lappend high [format %.3fn $rise] 0 [format %.3fn [expr {$rise + $edge}]] {{vdd}}
+                lappend low [format %.3fn $rise] {{vdd}} [format %.3fn [expr {$rise + $edge}]] 0
+            }
             lappend high [format %.3fn $fall] {{vdd}} [format %.3fn [expr {$fall + $edge}]] 0
-            lappend low [format %.3fn $rise] {{vdd}} [format %.3fn [expr {$rise + $edge}]] 0
             lappend low [format %.3fn $fall] 0 [format %.3fn [expr {$fall + $edge}]] {{vdd}}
             set last [expr {$fall + $edge}]
         }
-        lappend lines "v_$control ${control}_source 0 pwl(0 0 [join $high])"
+        lappend lines "v_$control ${control}_source 0 pwl([join $high])"
         lappend lines "r_$control ${control}_source $control 100"
-        lappend lines "v_${control}b ${control}b_source 0 pwl(0 {vdd} [join $low])"
+        lappend lines "v_${control}b ${control}b_source 0 pwl([join $low])"
         lappend lines "r_${control}b ${control}b_source ${control}b 100"
     }
 
@@ -186,6 +202,7 @@ proc model_params::spiceinit {dir} {
     set channel [open [file join $dir .spiceinit] w]
     puts $channel "set num_threads=1"
     puts $channel "set ng_nomodcheck"
+    puts $channel "set norefvalue"
     puts $channel "set numdgt=10"
     foreach model {mosvar psp103 psp103_nqs r3_cmc} {
         puts $channel "osdi [file join $osdi $model.osdi]"
@@ -580,7 +597,7 @@ proc model_params::measure {dir} {
     set values [dict merge $values [model_params::noise $log $stage_gain]]
 
     set period [model_params::period_ns 6e6]
-    lassign [model_params::schedule [model_params::step_cycles 300.0] $period 0.0 $vdd] sources times end
+    lassign [model_params::schedule [model_params::step_cycles 300.0] $period $model_params::start_ns $vdd] sources times end
     append sources "\n.csparam tend=[format %.6e [expr {$end * 1e-9}]]"
     file delete [file join $dir step.txt]
     model_params::ngspice [model_params::deck benches/model/step.sp $dir $sources]

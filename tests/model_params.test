@@ -60,6 +60,16 @@ test schedule-4 {a cycle without a decision fails} -body {
     model_params::schedule {{reset a phase2 sample vin 0}} 100.0 0.0 3.3
 } -returnCodes error -result {cycle without decision: reset a phase2 sample vin 0}
 
+test schedule-5 {a first cycle that starts before zero holds its reset switches closed at zero} -body {
+    lassign [model_params::schedule [model_params::warm_up] 100.0 -10.0 3.3] text times
+    set lines [split $text \n]
+    list [lindex $lines [lsearch -glob $lines "v_b_vcm *"]] [lindex $times 0]
+} -result [list {v_b_vcm b_vcm_source 0 pwl(0 {vdd} 40.500n {vdd} 41.500n 0 93.300n 0 94.300n {vdd} 140.500n {vdd} 141.500n 0 193.300n 0 194.300n {vdd} 240.500n {vdd} 241.500n 0 293.300n 0 294.300n {vdd} 340.500n {vdd} 341.500n 0 393.300n 0 394.300n {vdd} 440.500n {vdd} 441.500n 0 493.300n 0 494.300n {vdd} 540.500n {vdd} 541.500n 0 593.300n 0 594.300n {vdd} 640.500n {vdd} 641.500n 0 693.300n 0 694.300n {vdd} 740.500n {vdd} 741.500n 0 793.300n 0 794.300n {vdd} 840.500n {vdd} 841.500n 0 893.300n 0 894.300n {vdd} 940.500n {vdd} 941.500n 0)} {-10.0 43.0 90.8}]
+
+test schedule-6 {a pulse that rises across zero fails} -body {
+    model_params::schedule [model_params::warm_up] 100.0 -3.5 3.3
+} -returnCodes error -result {ph1: a pulse rises across zero}
+
 test wrap-1 {pwl points go on continuation lines of 16 words} -body {
     set points [lrepeat 20 1]
     split [model_params::wrap "v1 a 0 pwl([join $points])"] \n

@@ -1,9 +1,12 @@
-* supplies, reference and bias, at their final values from the operating point
+* supplies, reference and bias, at their final values from the operating point.
+* the reference pin carries 10 nf, not the board's 100 nf: the operating point fails at
+* slow_hot, and the transient one leaves the pin about 18 mv short, which 10 nf recovers
+* within the warm-up (250 ns); a cycle's dac charge moves it by under 0.1 mv
 vsupply avdd 0 {vdd}
 vlogic dvdd 0 {dvdd}
 vref reference 0 1.0
 rref reference vrefp 25
-cref vrefp 0 100n
+cref vrefp 0 10n
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
 xbias avdd 0 ibias vrefp vbp vbpc vbnc vbn vcmbias vcm vx vmid bias
@@ -15,6 +18,10 @@ rinn inn_source inn 100
 * ota, cmfb and arrays
 xcore avdd 0 sump sumn outp outn at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
 + vbp vbpc vbnc vbn vcm vcmbias ph1 ph1b ph2 ph2b cmctl core
+
+* dc path for the cmfb node, which only capacitors reach, so that the operating point
+* converges at every corner; 1 gohm moves its charge by under 1 fc in a cycle
+rcmctl cmctl vcmbias 1g
 
 xswitch avdd 0 inp inn vcm vx vrefp vmid sump sumn outp outn
 + at_p at_n asb_p asb_n afb_p afb_n bt_p bt_n bsb_p bsb_n bfb_p bfb_n
