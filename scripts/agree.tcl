@@ -110,7 +110,6 @@ proc agree::quiet_parameters {text} {
 }
 
 proc agree::main {} {
-    variable gain
     set dir [model_params::environment SIGNOFF_DIR]
     set vdd [measure::number [model_params::environment SIGNOFF_VDD]]
     set root $model_params::root
