@@ -74,7 +74,9 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 .csparam supply_volts={vdd}
 .csparam threshold={dvdd/2}
 
-.options klu
+* trapezoidal integration with looser absolute tolerances: the same codes, radix and decisions as gear at tt,
+* residues within 2 mV up to r8, in 27 % less cpu
+.options klu method=trap abstol=1e-10 vntol=1e-5
 * the last code arrives one cycle into the next conversion
 .tran 1n {tfirst + 5.2*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) v(xadc.cal) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)

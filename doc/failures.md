@@ -75,6 +75,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | $ROOT left literal | signoff substitutes $ROOT in decks and their includes, not in listed cells | the d_cosim model line sits in spice/adc_logic.spice, which is included, never listed |
 | Radix search ran to its upper bound | the calibration record was keyed on the mode saved at the end of the conversion, so d2 to d11 were never stored | current mode for k up to 11, saved mode for d12 |
 | force is a SystemVerilog keyword | | RTL port force_d1, SPICE node force |
+| ABC ran for over 6 minutes on the radix multiplier in the flow | the flow's default adders for a 24 by 19 multiplier | SYNTH_OPERATIONS_ARGS = -booth and ABC_AREA = 1 |
 
 ## Simulation
 
@@ -84,11 +85,21 @@ Each failure met while building the converter, with its cause and the fix now in
 | adc_dc took 55 ms a time point | about 960 PSP transistors solved with the default sparse solver | KLU for the transient runs (not for .noise) |
 | settle_us read 20.5 us | round() does not exist in ngspice control code | floor(x + 0.5) |
 | settle read 59 mV of settling error and a 1.19 V residue for a 1 V one | the stage ran before the reference pin had charged (25 ohm into 100 nF), so the DAC step was 0.79 V and still rising | the stage benches hold the clock high for 22 us while the reference settles, 0.168 mV at slow_hot |
-| adc_dc stops with 'timestep too small': tt at 20.0 us (calibration), fast_cold at 1.12 us (supply ramp), the four mismatch samples between 3.3 and 4.0 us | not found yet; at fast_cold the stop stays at 1.12 us with reltol 1e-4, itl4 = 40 or 100 and gmin = 1e-11, so it is no tolerance matter there. The mismatch samples 1 and 2 ran past 4.3 us with reltol 1e-4, which costs about 1.7 times the run time. At fast_cold the run takes 5 ns steps up to the stop at AVDD of about 1.85 V, with the OTA outputs, the CMFB refresh node and the comparator plates moving, so the solution branch seems to end there rather than a step being too long. A 2 pF pin capacitance on ibias does not move it. mdac_cm stops the same way with trouble at the bias input node | open, listed in signoff/pending |
-| adc_dc at slow_hot and slow_cold converts compressed: +0.9 V codes as 858 and 865, +1.05 V as 919 and 923, the radix search ends at its upper bound 0.56 | not found yet; settle gives the right 1 V residue for a 1 V input with d = +1 at slow_hot, so the single stage is right in that case, and the fault lies in the cycles after it, the calibration jump or the sampling of large inputs | open, listed in signoff/pending |
+| adc_dc stops with 'timestep too small': tt at 20.0 us (calibration), fast_cold at 1.12 us (supply ramp), the four mismatch samples between 3.3 and 4.0 us | reltol 1e-3 in the deck, every shifter latch resolving at once in the supply ramp, and 20 ns steps landing on clock edges | reltol 1e-4 of the configuration, a DVDD monitor that holds the shifters open, 20 mOhm in series with the pin capacitors and a 5 ns maximum step (R10). One mismatch sample still stopped at 51.75 us in the clean-clone CI run |
+| adc_dc at slow_hot and slow_cold converts compressed: +0.9 V codes as 858 and 865, +1.05 V as 919 and 923, the radix search ends at its upper bound 0.56 | the logic moved the phase-2 controls at the rising edge, inside the tail of cycle 0's phase 2, so the DAC and feedback switches closed while array A still sampled (R9) | controls latched in the clock generator; slow_hot codes within 1.2 LSB since |
 | The first planted fault (array A's feedback switches at 1.2u instead of 12u) did not move the settling error: 0.001 mV at slow_hot against 0.168 mV without it | with the slower loop the residue happened to sit closer to its final value at 70 ns; sign-off flagged it only as a figure that looks printed in the wrong unit | replaced by a fault that moves its row for real: the vbnc replica resistor at 9.4u instead of 94u, which drops the OTA gain to about 31 dB at every corner (ota_ac) |
 | adc_dc post step found no radix record | ngspice lists node values at the operating point, and the nodes radix and supply clashed with the record names | records start with result_ |
 | rshunt with KLU stopped the transient silently at 1.27 us | the combination, seen once in adc_dc | rshunt is used only in the benches that run without KLU |
 | ngspice meas find rejected v(a,b) | meas takes a single vector | the difference is made with let first |
 | The 8-cycle phases run took 330 s | the maximum step defaulted to the 0.1 ns print step (14,310 points) | maximum step 2 ns: 3,620 points, 144 s, gap within 1 ps |
 | A meas in a loop printed every sample as a figure | meas echoes its result | interpolation onto a fixed grid, and raw records parsed by scripts/measure.tcl |
+| One adc_dc run took 72 minutes of CPU at tt | 86 % of it is device evaluation of about 1,030 PSP transistors (matrix load 478 s of 557 s in a 6 us window), a warm-up cycle takes about 640 time points, mostly within 7 ns of each clock edge, and 27 % of the time points are rejected by the truncation-error test | trapezoidal integration with abstol 1e-10 and vntol 1e-5 in adc_dc: 52 minutes at tt with the same codes, radix and decisions (R11). Tried on the 6 us window, in transient iterations against 58,281: abstol and vntol 43,686, trtol 10 53,469, trap 35,034, trap with abstol 33,368, itl4 = 25 no change |
+
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Model sine 18 dB below its SNDR | the simulator rounds the half clock period to 1 ps, so the clock ran 4 ppm off the frequency the sine was computed for | the period is rounded first and the sine frequency computed from it |
+| Model parameter names split at every r | Icarus reads the literal "\r" as the letter r | white space named by its character codes |
+| vvp crashed on every model run | Icarus fails on .size() of a string queue | a counter |
+| Parameter lines read differently in Icarus and Verilator | $sscanf counts a missing trailing field differently, and an Icarus case on strings raised operand-width errors | lines split by hand, a number check and an if/else chain |
