@@ -75,7 +75,7 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
    * - R11
      - serious
      - A third of adc_dc's time points fell in idle cycles, and about 780 of the 1,000 devices sat in the clock generator and the 22 level shifters.
-     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720) and 12 search evaluations. A clocked cycle still costs about 40 s of CPU with eight runs sharing the machine, so one run takes 70 to 81 minutes, far over the 15-minute aim; the bench's minutes are 90, below the 50 % margin because CI itself stops at 120 minutes.
+     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720) and 12 search evaluations. A profile of a 6 us window put 86 % of the CPU in device evaluation, 640 time points in a warm-up cycle (mostly within 7 ns of each clock edge) and 27 % of the points rejected, so the remaining lever is the integration method: trapezoidal integration with abstol 1e-10 and vntol 1e-5 gave the same codes, radix and decisions as gear at tt in 52 instead of 72 minutes of CPU (machine shared). That is still far over the 15-minute aim; the bench's minutes are 90, below the 50 % margin because CI itself stops at 120 minutes.
      - adc_dc run time per corner in the README
    * - R12
      - minor
