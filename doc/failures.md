@@ -36,7 +36,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | Failure | Cause | Fix |
 |---|---|---|
 | Buffer loops could not be probed | the inverting input was tied to out inside bias_buffer | fb port, and one subcircuit a buffer with its decoupling; a Middlebrook probe in buffer_ac |
-| mdac_cm and settle stopped with 'timestep too small' at the second warm-up falling edge (reported node ibias, vrefp or clk) | the warm-up clock was a periodic pulse source delayed by microseconds; the stop stayed with plain resistors in place of rppd and with the sparse solver | warm-up clock written out as a pwl of 8 cycles; a short deck that stopped at 3.583 us then ran to 7 us. Not a full cure: saturation at fast_cold with d = 0 still stopped at 7.75 us |
+| mdac_cm and settle stopped with 'timestep too small' at the second warm-up falling edge (reported node ibias, vrefp or clk) | the warm-up clock was a periodic pulse source delayed by microseconds; the stop stayed with plain resistors in place of rppd and with the sparse solver | warm-up clock written out as a pwl of 8 cycles; a short deck that stopped at 3.583 us then ran to 7 us. Not a full cure: saturation at fast_cold with d = 0 on the schematic core still stopped at 7.75 us (node vrefp), and each of the extracted core, a 5 ns maximum step, rshunt = 1e12 or the replica bench alone ran past that edge, so the stop is a fragile numerical event at that edge; the saturation bench as committed runs all three cases at both corners |
 | saturation at fast_cold stopped at 0.285 us in the supply ramp | with AVDD and DVDD ramping together, all 22 level shifters resolve at once when level_shifter_hold releases (AVDD 2.05 V, DVDD 0.75 V) | the stage benches bring DVDD up first; the power-up order itself is the whole-converter run's case |
 | Settling's final value came from the same run, 1 us later, while the reference still crept | reference pin still charging | second run with the amplify phase held 1.5 us; cycle 0 at 40 us; the post step fails if the two runs differ by more than 0.01 mV at 70 ns |
 | Comparator figure showed the 2.5 mV staircase step | ramp resolution | bisection over +/-80 mV in 11 halvings (0.08 mV), pulse-source phases |
