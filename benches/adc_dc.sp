@@ -74,9 +74,9 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 .csparam supply_volts={vdd}
 .csparam threshold={dvdd/2}
 
-* trapezoidal integration with looser absolute tolerances: the same codes, radix and decisions as gear at tt,
-* residues within 2 mV up to r8, in 27 % less cpu
-.options klu method=trap abstol=1e-10 vntol=1e-5
+* Trapezoidal integration gave the same codes, radix and decisions as gear at tt in 27 % less cpu (with
+* abstol 1e-10 and vntol 1e-5, which stopped at fast_cold at 4.08 us, so the default tolerances are kept).
+.options klu method=trap
 * the last code arrives one cycle into the next conversion
 .tran 1n {tfirst + 5.2*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) v(xadc.cal) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
