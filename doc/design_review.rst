@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review.
+The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review. R23 came from the stage decks of the model's parameters.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - adc_dc took the first conversion as samp_in's first rise after cal_done's, but both rise on the same edge, so the check found the next conversion, 2,021 ns late.
      - The search for samp_in's rise starts half a cycle before cal_done's edge.
      - adc_dc schedule check at every corner
+   * - R23
+     - minor
+     - Array B is not reset in cycle 0, so it still holds the previous conversion's last residue while array A samples the input. On the extracted core at tt this moves the new first residue by about -1.07 mV per volt of the held residue, a term that neither the calibration nor the model carries.
+     - Open: asserting rst_b in cycle 0 would clear it, provided the reset's kick on VCM does not disturb the comparators, which sample against VCM in the same phase. Until then the model's parameter decks reset both arrays before each sample.
+     - listed in signoff/pending (array_b_memory); to be covered by adc_dc back-to-back conversions of unequal inputs and the agreement sweep

@@ -103,3 +103,6 @@ Each failure met while building the converter, with its cause and the fix now in
 | Model parameter names split at every r | Icarus reads the literal "\r" as the letter r | white space named by its character codes |
 | vvp crashed on every model run | Icarus fails on .size() of a string queue | a counter |
 | Parameter lines read differently in Icarus and Verilator | $sscanf counts a missing trailing field differently, and an Icarus case on strings raised operand-width errors | lines split by hand, a number check and an if/else chain |
+| Cs/Cf read 0.6 mV off in the agreement sweep at tt | the ratio was read from the top-plate current alone, which misses the couplings from the summing node to nets that follow the outputs (array B's plates, output wiring) | the ratio is measured from the whole summing node with every output-following net driven |
+| Agreement errors of 8 mV at slow_hot | the operating point fails there, and the transient fallback left the 100 nF reference pin about 18 mV low, which takes microseconds to recover through 25 ohm | the stage decks start inside a reset phase, with 1 Gohm from cmctl to vcmbias and 10 nF on the pin |
+| settle_error read 1.07e-3 at slow_hot | at 125 C the held residue droops about 2 mV/us through junction leakage | the final value is a line through the hold, taken back to the reading time (1.8e-5) |
