@@ -13,14 +13,16 @@ quasi-radix is a 10-bit, 500 kS/s cyclic ADC for general-purpose microcontroller
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 (`signoff run signoff/adc.toml`, revision before the last run-time trim), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup); ota_ac and noise use the core's cells from their schematics with the extracted wire loads; every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure below comes from the clean-clone CI run of 2026-12-21 at revision ed719f5 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/adc.toml), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup, saturation, agree and the model's parameter decks); ota_ac and noise use the core's cells from their schematics with the extracted wire loads; every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench, netlist |
 |---|---|---|---|---|---|---|
-| DC code error after calibration | at most 2 LSB | run stopped by its time limit | 1.2 LSB (codes 78, 410, 666, 973) | run stopped by its time limit | run stopped by its time limit | adc_dc, extracted core |
-| DC code error, mismatch samples at tt | at most 2 LSB | 0.6 and 0.8 LSB (samples 3, 4); sample 1 stopped at 51.75 us; sample 2 stopped by the time limit | | | | adc_dc, extracted core |
-| Calibrated radix x | printed | | 0.51639 | | | adc_dc, extracted core |
-| Over-range input (+1.05 V) | codes 1023 | | 1023, then -0.85 V codes 78 | | | adc_dc, extracted core |
+| DC code error after calibration | at most 2 LSB | 1.2 LSB (codes 78, 409, 665, 973) | 1.2 LSB (78, 410, 665, 973) | 0.6 LSB (77, 409, 665, 973) | run stopped at 23.33 us ('timestep too small') | adc_dc, extracted core |
+| DC code error, mismatch samples at tt | at most 2 LSB | 1.2, 1.2, 0.8 and 0.8 LSB (samples 1 to 4) | | | | adc_dc, extracted core |
+| Offset (mean code error of the four inputs) | printed | 0.05 LSB; samples 0.55, 0.3, -0.45, -0.45 | 0.3 LSB | -0.2 LSB | | adc_dc, extracted core |
+| Calibrated radix x | printed | 0.516312 | 0.516567 | 0.516212 | | adc_dc, extracted core |
+| Over-range input (+1.05 V), then -0.85 V | 1023, then within the DC limit | 1023, then 78 (samples 78, 78, 77, 77) | 1023, then 78 | 1023, then 77 | run stopped | adc_dc, extracted core |
+| Analog power while converting | at most 3 mW at tt | 2.31 mW | 1.83 mW | 1.83 mW | | adc_dc, extracted core |
 | Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | 0.031 mV | | | settle, extracted core |
 | OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac, schematic |
 | Differential phase margin | at least 60 deg | 88.2 deg | 89.8 deg | 89.1 deg | 87.4 deg | ota_ac, schematic |
@@ -31,10 +33,17 @@ Every figure below comes from the clean-clone CI run of 2026-12-21 (`signoff run
 | OTA output common mode settled after start-up | at most 2 us | 1.17 us | 1.33 us | 1.17 us | 1.17 us | startup, extracted core |
 | Comparator threshold error | at most 80 mV | 0.27 mV | 0.51 mV | 0.19 mV | 0.19 mV | comparator, schematic |
 | Comparator threshold error, 8 mismatch samples | at most 80 mV | 4.7 to 13.1 mV | | | | comparator, schematic |
-| Analog power while converting | at most 3 mW at tt | run stopped | 1.83 mW (at 2.7 V) | | | adc_dc, extracted core |
-| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV | | | | mdac_cm (signoff sim), extracted core |
+| OTA saturation margin at the summing-node extremes | at least 50 mV | | | 133.5 mV | 135.2 mV | saturation, extracted core |
+| Phase gap, stuck phases and misplaced pulses | at least 1 ns, none, none | 2.39 ns, none | 3.14 ns, none | 3.55 ns, none (3.58 ns at AVDD 3.6 V, DVDD 1.08 V) | 1.79 ns, none (1.78 ns at 125 C, AVDD 2.7 V, DVDD 1.32 V) | phases, schematic |
+| Model residue against the transistors' | at most 1 mV | 0.42 mV | 0.41 mV | 0.23 mV | 0.38 mV | agree, extracted core and model |
+| SNDR, -1 dBFS near Nyquist | at least 56 dB | 60.3 dB; samples 60.3 to 60.6 dB | 59.8 dB | 60.4 dB | 60.3 dB | model, parameters from the extracted core |
+| DNL | at most 0.6 LSB | 0.23 LSB; samples 0.19 to 0.31 LSB | 0.25 LSB | 0.22 LSB | 0.25 LSB | model |
+| INL | at most 1 LSB | 0.28 LSB; samples 0.20 to 0.36 LSB | 0.30 LSB | 0.27 LSB | 0.27 LSB | model |
+| SFDR (stretch) | at least 68 dB | 80.0 dB | 80.6 dB | 79.6 dB | 80.6 dB | model |
+| ENOB at 1 MS/s (stretch) | at least 9 bits | 9.88 | 9.79 | 9.89 | 9.96 | model |
+| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV | | | | mdac_cm (signoff sim, earlier session), extracted core |
 
-The phases bench (clock generator, 22 level shifters and the real switch block, controls moving at the clock edges) gave gaps of 1.78 to 3.58 ns with no stuck phase and no misplaced pulse at the four corners and both supply crossings in its own runs (schematic). A single fast_cold run with the core drawn before its couplings were matched ran through in 81 minutes and coded 4.6 LSB off (offset -3.45 LSB, every cycle's residue about +35 mV off the ideal stage); the matched layout took slow_hot from 2.6 to 1.2 LSB. Rows not met, and the parts not built yet (the real-number model and its rows, the logic bench, the reset test, the OpenROAD flow, two planted faults and the datasheet), stand in signoff/pending.
+The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic (4,515 cells) with 0 violations at setup and hold slacks of 49.0 and 0.43 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor, a strip on the sampling bus in the core's layout script, the parity toggled after array A, and a DAC switch on VMID instead of VREFP) were each caught by their row. The parity fault has since left signoff/adc.toml, because signoff shares the cores among the faults and three of them took CI past 120 minutes; tests/logic_bench.test applies it in every CI run and requires logic_bench to fail. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the fast_cold run of adc_dc, the summing-node common mode and one finding of the model's parameter decks (design review R23).
 
 ## Ports
 
@@ -57,18 +66,38 @@ After RST_N rises the converter waits 96 clock cycles (16 us) for the reference 
 
 The project needs the sign-off command `signoff`, which judges every bench and row against the specification's locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is printed at the end of every run.
 
-The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, Magic, KLayout, Tcl 8.6 with tcllib, GNU make and a C++ compiler. On a fresh machine with these, two commands are enough:
+The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME (default /opt/orfs/flow), Tcl 8.6 with tcllib, GNU make and a C++ compiler. On a fresh machine with these, two commands are enough:
 
 | Command | What it does |
 |---|---|
 | `make adc` | builds the logic and the core's layout and runs the whole ADC at the typical corner, printing the four codes, the calibrated radix and the uncalibrated codes |
 | `make check` | builds everything, runs the tests, runs `signoff run` on signoff/core.toml and signoff/adc.toml and prints signoff/pending (this is what .ci/run calls) |
 
-`make crossings` runs the block benches at the crossings (outside CI) and `make png` redraws doc/core_layout.png.
+Other targets: `make model` runs the real-number model on the test parameters, `make logic-bench`, `make logic-reset` and `make flow` run the logic's testbench, reset test and OpenROAD flow, `make crossings` runs the block benches at the crossings (outside CI), `make png` redraws doc/core_layout.png and `make plots` redraws the datasheet's plots (gnuplot, Debian package gnuplot-nox).
 
 ## Run time
 
-One adc_dc run (about 61 us of the whole converter from power-up, about 900 transistors, the logic in d_cosim, reltol 1e-4, a 5 ns maximum step) takes 75 to 90 minutes of CPU, with about 40 s for each of its roughly 100 clocked cycles. That is far over the 15 minutes aimed at. In the clean-clone CI run the eight adc_dc runs (four corners, four mismatch samples) held the eight cores: slow_hot finished after 93 minutes and samples 3 and 4 after about 98, and the others reached the bench's limit of 100 minutes, because other runs shared the machine during its first hour. The last revision ends each run one cycle after its last code and clocks 12 warm-up cycles instead of 16, about 8 % less, so that more of the runs finish inside the limit on a machine of their own. The limit is now 90 minutes, far below a 50 % margin, because CI as a whole must finish within 120 minutes and the clean-clone run came within 4 minutes of it; That clean-clone CI run took 116 minutes in all (its spec check 6,856 s) and ended SIGNOFF FAIL, because the time-outs left analog_power and overrange_recovery without a value; both now stand in signoff/pending. On a machine of its own the trimmed run is expected at about 100 to 110 minutes, against the 45 aimed at.
+One adc_dc run covers about 61 us of the whole converter from power-up: about 1,030 PSP transistors (314 in the clock generator, 242 in the level shifters, 192 in the switches), the logic in d_cosim, reltol 1e-4 and a 5 ns maximum step. A profile of a 6 us window put 86 % of the CPU in device evaluation, about 640 time points in each clocked warm-up cycle (most within 7 ns of a clock edge) and about 80 in an idle cycle, and 27 % of the time points were rejected by the truncation-error test. The integration method was the one lever left that changes no device: with the trapezoidal rule the tt run gave the same codes, radix and decisions as with gear.
+
+| adc_dc run, outside CI, machine shared with other runs | Method | CPU | Result |
+|---|---|---|---|
+| tt | gear (the configuration's) | 72 min | codes 78, 409, 665, 973, radix 0.516312 |
+| tt | gear, abstol 1e-10, vntol 1e-5 | 68 min | the same codes and radix |
+| tt | trapezoidal, abstol 1e-10, vntol 1e-5 | 52 min | the same codes and radix, residues within 2 mV up to r8 |
+| slow_hot | trapezoidal, abstol 1e-10, vntol 1e-5 | 46 min | codes 78, 410, 665, 973, radix 0.516567 |
+| fast_cold | trapezoidal, abstol 1e-10, vntol 1e-5 | stopped at 4.08 us | 'timestep too small' in the warm-up |
+| fast_cold, first 4.6 us | trapezoidal | | passed that point, so adc_dc keeps the default tolerances |
+
+In the clean-clone CI run at ed719f5 the eight adc_dc runs shared the eight cores and finished after 60 to 68 minutes each, except fast_cold, which stopped at 23.33 us ('timestep too small', listed in signoff/pending). Each run is still three to five times the 15 minutes aimed at. The bench's limit stays at 90 minutes, far below a 50 % margin over the measurement, because CI as a whole must finish within 120 minutes.
+
+| CI step, clean clone at ed719f5 | Wall time |
+|---|---|
+| build, tests, signoff/core.toml | 2 minutes |
+| signoff/adc.toml, spec (eight adc_dc runs first, then every other bench) | 97 minutes |
+| signoff/adc.toml, faults (three entries then) | 22 minutes |
+| whole .ci/run | 119 minutes |
+
+That run came within a minute of CI's limit, against the 45 minutes aimed at. signoff gives each [[fault]] an equal share of the cores, so the four agree runs of the circuit fault ran two at a time. The logic fault has since left the configuration (tests/logic_bench.test applies it in every run), which leaves the circuit fault four cores and is expected to take about 11 minutes off the faults step; that revision has not been run through CI.
 
 ## Repository
 
@@ -80,5 +109,8 @@ One adc_dc run (about 61 us of the whole converter from power-up, about 900 tran
 | scripts/ | measurement scripts that turn run logs into figures, and the layout script of the core |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| tests/ | tests of the measurement scripts and of the logic, and the planted faults (tests/faults) |
-| doc/ | block reference, drawn core, crossings, design review and design failures |
+| model/ | the real-number model of the stage and sub-ADC, and its testbench |
+| flow/ | the OpenROAD flow's configuration and constraints for the logic |
+| mk/ | make rules of the model, the logic's benches and flow, and the plots |
+| tests/ | tests of the measurement scripts, the logic and the model, and the planted faults (tests/faults) |
+| doc/ | datasheet, block reference, model and its parameters, logic verification, drawn core, crossings, design review and design failures |

@@ -117,15 +117,16 @@ Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40
 
 ### Transistor level
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-21 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md, except where the bench column names another run. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure in this table comes from the clean-clone CI run of 2026-12-21 at revision ed719f5 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Min | Typ | Max | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | | not measured (time limit) | 1.2 LSB, slow_hot (codes 78, 410, 666, 973) | extracted | adc_dc | open: tt, slow_cold and fast_cold stopped by the time limit |
-| DC code error, mismatch samples at tt | at most 2 LSB | 0.6 LSB (sample 3) | | 0.8 LSB (sample 4) | extracted | adc_dc | open: sample 1 stopped at 51.75 us ('timestep too small'), sample 2 by the time limit |
-| Calibrated radix x | | | | 0.51639, slow_hot | extracted | adc_dc | printed |
-| Over-range input +1.05 V | code 1023 | | not measured | 1023, slow_hot, next -0.85 V codes 78 | extracted | adc_dc | open: tt, slow_cold and fast_cold stopped by the time limit |
-| Analog power while converting | at most 3 mW at tt | | not measured | 1.83 mW, slow_hot (2.7 V) | extracted | adc_dc | open: tt stopped by the time limit |
+| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, slow_cold | 1.2 LSB | 1.2 LSB, slow_hot | extracted | adc_dc | open: the fast_cold run stops at 23.33 us ('timestep too small') |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.8 LSB | | 1.2 LSB | extracted | adc_dc | met |
+| Offset, mean code error of the four inputs | | -0.45 LSB, samples 3 and 4 | 0.05 LSB | 0.55 LSB, sample 1 | extracted | adc_dc | printed |
+| Calibrated radix x | | 0.516212, slow_cold | 0.516312 | 0.516567, slow_hot | extracted | adc_dc | printed |
+| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 78 | | extracted | adc_dc | met where the run finished (not fast_cold) |
+| Analog power while converting | at most 3 mW at tt | 1.83 mW, slow_hot and slow_cold (2.7 V) | 2.31 mW | | extracted | adc_dc | met |
 | Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.031 mV, slow_hot | extracted | settle | met |
 | OTA DC gain | at least 60 dB | 74.0 dB, slow_hot | 78.3 dB | 79.6 dB, fast_cold | schematic | ota_ac | met |
 | OTA differential phase margin | at least 60 deg | 87.4 deg, fast_cold | 88.2 deg | 89.8 deg, slow_hot | schematic | ota_ac | met |
@@ -136,48 +137,39 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-21 (`sig
 | Start-up, OTA output common mode settled | at most 2 us | 1.17 us, tt, slow_cold, fast_cold | 1.17 us | 1.33 us, slow_hot | extracted | startup | met |
 | Comparator threshold error | at most 80 mV | 0.19 mV, slow_cold, fast_cold | 0.27 mV | 0.51 mV, slow_hot | schematic | comparator | met |
 | Comparator threshold error, 8 mismatch samples at tt | at most 80 mV | 4.7 mV | | 13.1 mV | schematic | comparator | met |
-| Non-overlap gap at the switch gates | at least 1 ns | 1.78 ns | | 3.58 ns | schematic | phases, own runs at the four corners and both supply crossings | met |
-| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt | not met |
-| OTA saturation margin at the summing-node extremes | at least 50 mV | 134.6 mV, slow_cold | | 145.8 mV, fast_cold | schematic | saturation, `signoff sim` | open: bench not in the configuration, d = 0 at fast_cold stopped at 7.75 us |
+| OTA saturation margin at the summing-node extremes | at least 50 mV | 133.5 mV, slow_cold | | 135.2 mV, fast_cold | extracted | saturation | met |
+| Non-overlap gap at the switch gates | at least 1 ns | 1.78 ns, fast_cold crossing (125 C, AVDD 2.7 V, DVDD 1.32 V) | 2.39 ns | 3.58 ns, slow_cold crossing (AVDD 3.6 V, DVDD 1.08 V) | schematic | phases, four corners and both supply crossings | met, no stuck phase and no misplaced pulse |
+| Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.42 mV | 0.42 mV, tt | extracted and model | agree | met |
+| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt in an earlier run | not met |
 
 The summing-node common mode misses its row because the d = 0 step draws about 0.8 pC from VMID, whose 3.9 pF decoupling is still 99 mV off 70 ns into the amplify phase. The planned fix drives d = 0 in two steps (first to VREFP and AVSS, then to VMID).
 
 ### Model
 
-The real-number model (doc/model.md) runs the unchanged logic through records far too long for the transistor netlist. Its figures here come from hand-set parameter files in tests/cases/model/ (realistic.txt, with the 1 MS/s sine from realistic_12mhz.txt) and seed 1, not from the block benches at the corners. The model rows at the corners, with parameters from the block benches, have not been run yet.
+The real-number model (doc/model.md) runs the unchanged logic through records far too long for the transistor netlist. In the CI run its parameters come from block decks of the extracted core, the comparators and the switches at each corner and mismatch sample (doc/model_params.md), and seed 1 draws the noise.
 
-| Parameter | Limit | Ideal stage | realistic.txt | Run |
-|---|---|---|---|---|
-| SNDR, -1 dBFS at 249.3 kHz | at least 56 dB | 60.78 dB | 59.97 dB | `make model` at 4c795fa, `make plots` at bc8558e |
-| SNDR, drawn radix 31/16 (uncalibrated) | printed | | 59.99 dB | `make model` at 4c795fa |
-| SFDR | at least 68 dB (stretch) | 78.9 dB | 77.3 dB | `make model` at 4c795fa, `make plots` at bc8558e |
-| ENOB, 500 kS/s | | 9.97 | 9.84 | `make model` at 4c795fa, `make plots` at bc8558e |
-| DNL | within 0.6 LSB | 0.13 LSB | 0.44 LSB | `make model` at 4c795fa, `make plots` at bc8558e |
-| INL | within 1.0 LSB | 0.17 LSB | 0.41 LSB | `make model` at 4c795fa, `make plots` at bc8558e |
-| Missing codes | | 0 | 0 | `make model` at 4c795fa, `make plots` at bc8558e |
-| SNDR, 1 MS/s (12 MHz clock) | | 60.96 dB | 59.31 dB | `make model` at 4c795fa |
-| ENOB, 1 MS/s | 9 bits (stretch) | 10.00 | 9.73 | `make model` at 4c795fa |
-| SNDR from 4.2 to 249.3 kHz | at least 56 dB | | 59.93 to 60.30 dB | `make plots` at bc8558e |
+| Parameter | Limit | Min | Typ | Max | Status |
+|---|---|---|---|---|---|
+| SNDR, -1 dBFS at 249.3 kHz | at least 56 dB | 59.75 dB, slow_hot | 60.33 dB | 60.57 dB, sample 4 | met |
+| DNL | within 0.6 LSB | 0.19 LSB, sample 1 | 0.23 LSB | 0.31 LSB, sample 4 | met |
+| INL | within 1.0 LSB | 0.20 LSB, sample 2 | 0.28 LSB | 0.36 LSB, sample 3 | met |
+| SFDR | at least 68 dB (stretch) | 79.6 dB, slow_cold | 80.0 dB | 81.5 dB, sample 1 | met |
+| ENOB, 1 MS/s (12 MHz clock) | at least 9 bits (stretch) | 9.79, slow_hot | 9.88 | 9.96, fast_cold | met |
 
-With every Cs/Cf ratio 2 % below drawn (ratio_low.txt) the calibrated SNDR is 60.06 dB against 51.07 dB with the drawn radix, and the DNL 0.36 LSB against 1.00 LSB (`make model` at 4c795fa). The realistic DNL of 0.44 LSB comes from the 0.2 % difference between arrays A and B, which one radix cannot follow.
+The plots below use hand-set parameter files (tests/cases/model/realistic.txt, with a 0.2 % difference between arrays A and B, and ratio_low.txt), so that the curves show the calibration at work on a worse stage than the drawn one. With every Cs/Cf ratio 2 % below drawn the calibrated SNDR is 60.06 dB against 51.07 dB with the drawn radix, and the DNL 0.36 LSB against 1.00 LSB (`make model` at 4c795fa).
 
-### Rows not met or not measured
+### Rows not met
 
 signoff/pending lists every row that is not met yet. At this revision it holds the rows below.
 
 | Row | State |
 |---|---|
-| dc_code_error, dc_code_error_mismatch | 1.2 LSB at slow_hot, 0.6 and 0.8 LSB on samples 3 and 4, the other runs stopped by the time limit or with 'timestep too small' |
-| analog_power | 1.83 mW at slow_hot, the tt run stopped by the time limit |
-| overrange_recovery | met where adc_dc finished (slow_hot, samples 1, 3 and 4), the other corners not measured |
+| dc_code_error | met at tt, slow_hot and slow_cold; the fast_cold run stops at 23.33 us with 'timestep too small' |
+| overrange_recovery | met where adc_dc finished; the fast_cold run stops before its conversions |
 | dac_common_mode | 69.1 mV against 5 mV |
-| summing_node_saturation | 134.6 and 145.8 mV on the schematic core for d = ±1, bench not in the configuration |
-| sndr, dnl, inl and their mismatch rows, sfdr, enob_1msps | model rows not yet run with parameters from the block benches |
-| model_agreement | agreement run not yet in the configuration |
-| logic_bench, logic_reset, flow rows | not yet in the configuration |
-| planted model and logic faults | not yet in the configuration |
+| array_b_memory | array B keeps the previous residue through cycle 0 and moves the next first residue by about -1.07 mV per volt of it (design review R23) |
 
-Most corners of adc_dc are missing because one run takes 75 to 90 minutes of CPU, far over the 15 minutes aimed at, and the CI run's time limit stopped them.
+One adc_dc run takes 45 to 70 minutes of CPU, three to five times the 15 minutes aimed at.
 
 ## Error budget
 
@@ -192,7 +184,7 @@ The budget refers every error term to the input, summed over the cycles with a w
 | incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | 0.031 mV | settle, extracted, slow_hot |
 | comparator threshold | ±80 mV against ±250 mV of redundancy | 0.51 mV worst corner, 13.1 mV worst mismatch sample | comparator, schematic |
 | raw-code rounding | 0.25 LSB DNL | 0.13 LSB DNL | model, ideal stage |
-| offset, untrimmed | 0.7 LSB at 2.5 sigma | not separated from the total DC code error of 0.6 and 0.8 LSB on mismatch samples 3 and 4 | adc_dc, extracted |
+| offset, untrimmed | 0.7 LSB at 2.5 sigma | -0.45 to 0.55 LSB over the four mismatch samples | adc_dc, extracted |
 | noise | 170 uVrms | 158 uVrms (estimate from .noise) | noise, schematic, slow_hot |
 
 The four DC inputs share their 2 LSB between quantization (0.5 LSB), offset at 2.5 sigma (0.96 LSB with the Cs P/N term), gain error (0.4 LSB) and INL (0.3 LSB).
@@ -206,7 +198,7 @@ The four DC inputs share their 2 LSB between quantization (0.5 LSB), offset at 2
 | reference | 0.05 mW |
 | margin | 0.45 mW |
 
-The whole converter drew 1.83 mW from AVDD at slow_hot (2.7 V) in the CI run. The tt figure is not measured yet.
+The whole converter drew 2.31 mW from AVDD and the reference at tt, and 1.83 mW at slow_hot and slow_cold (2.7 V), in the CI run.
 
 ## Characteristic curves
 

@@ -41,7 +41,7 @@ The script prints every failed check and `failures = N`. It fails when the count
 
 ### Planted fault
 
-tests/faults/parity_after_array_a.patch toggles the decision parity after the odd decisions instead of the even ones, so the code sum and the calibration record weigh the decisions with p = + - - + + ... The radix search then ends at its upper bound (x = 0.55999), every code is wrong, and logic_bench reports 14 failures. The two back-to-back codes still agree with each other (573 against an ideal 575.2) but fail their 2 LSB test.
+tests/faults/parity_after_array_a.patch toggles the decision parity after the odd decisions instead of the even ones, so the code sum and the calibration record weigh the decisions with p = + - - + + ... The radix search then ends at its upper bound (x = 0.55999), every code is wrong, and logic_bench reports 14 failures. The two back-to-back codes still agree with each other (573 against an ideal 575.2) but fail their 2 LSB test. tests/logic_bench.test applies the patch to a copy in every CI run and requires these failures; it is not a [[fault]] of signoff/adc.toml, because signoff shares the cores among the faults and a third entry slowed the circuit fault's agree runs past CI's time limit.
 
 ## Reset test
 
