@@ -93,6 +93,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | ngspice meas find rejected v(a,b) | meas takes a single vector | the difference is made with let first |
 | The 8-cycle phases run took 330 s | the maximum step defaulted to the 0.1 ns print step (14,310 points) | maximum step 2 ns: 3,620 points, 144 s, gap within 1 ps |
 | A meas in a loop printed every sample as a figure | meas echoes its result | interpolation onto a fixed grid, and raw records parsed by scripts/measure.tcl |
+| adc_dc at fast_cold stops with 'timestep too small' at 23.33 us, in the calibration (clean-clone CI run at ed719f5) | not found; the stop moves with the integration method and tolerances, so it is numerical rather than a circuit fault | open, three runs recorded: gear ran through before the core's couplings were matched (4.6 LSB, 81 minutes), trapezoidal with abstol 1e-10 and vntol 1e-5 stopped at 4.08 us, trapezoidal with the default tolerances at 23.33 us. Listed in signoff/pending |
 | One adc_dc run took 72 minutes of CPU at tt | 86 % of it is device evaluation of about 1,030 PSP transistors (matrix load 478 s of 557 s in a 6 us window), a warm-up cycle takes about 640 time points, mostly within 7 ns of each clock edge, and 27 % of the time points are rejected by the truncation-error test | trapezoidal integration with abstol 1e-10 and vntol 1e-5 in adc_dc: 52 minutes at tt with the same codes, radix and decisions (R11). Tried on the 6 us window, in transient iterations against 58,281: abstol and vntol 43,686, trtol 10 53,469, trap 35,034, trap with abstol 33,368, itl4 = 25 no change |
 
 ## Model
