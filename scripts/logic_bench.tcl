@@ -1,18 +1,9 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] tool.tcl]
+
 namespace eval logic_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-}
-
-# a non-zero exit or a signal is an error
-proc logic_bench::run {args} {
-    if {[catch {exec {*}$args 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code in {CHILDSTATUS CHILDKILLED POSIX}} {
-            error "[file tail [lindex $args 0]] failed: [string trim $output]"
-        }
-    }
-    return $output
 }
 
 # the failure count, which must agree with the FAIL lines above it
@@ -48,9 +39,9 @@ proc logic_bench::measure {source parameters directory} {
     file mkdir $directory
     set image [file join $directory tb_logic_bench.vvp]
     file delete $image
-    run iverilog -g2012 -Wall -Wno-timescale -o $image $source \
+    tool::run iverilog -g2012 -Wall -Wno-timescale -o $image $source \
         [file join $root model analog_model.sv] [file join $root tests logic tb_logic_bench.sv]
-    set output [run vvp -n $image +params=$parameters]
+    set output [tool::run vvp -n $image +params=$parameters]
     set log [open [file join $directory logic_bench.log] w]
     puts -nonewline $log $output
     close $log

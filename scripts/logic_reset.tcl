@@ -1,18 +1,9 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] tool.tcl]
+
 namespace eval logic_reset {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-}
-
-# a non-zero exit or a signal is an error
-proc logic_reset::run {args} {
-    if {[catch {exec {*}$args 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code in {CHILDSTATUS CHILDKILLED POSIX}} {
-            error "[file tail [lindex $args 0]] failed: [string trim $output]"
-        }
-    }
-    return $output
 }
 
 # the single count that the testbench prints, from a run that checked some edges
@@ -38,9 +29,9 @@ proc logic_reset::measure {source directory} {
     file mkdir $directory
     set image [file join $directory tb_logic_reset.vvp]
     file delete $image
-    run iverilog -g2012 -Wall -Wno-timescale -o $image $source \
+    tool::run iverilog -g2012 -Wall -Wno-timescale -o $image $source \
         [file join $root tests logic tb_logic_reset.sv]
-    set output [run vvp -n $image]
+    set output [tool::run vvp -n $image]
     set log [open [file join $directory logic_reset.log] w]
     puts -nonewline $log $output
     close $log
