@@ -16,6 +16,11 @@ saturation margin of the ota devices after the idle wait, in phase 1 and in the 
 .csparam tend={t0+2*tclk-3n}
 .options klu
 
+* time points for the idle window
+* the maximum step is 500 ns, so nothing else places a point in the last 50 ns of the wait
+vidle_points idle_points 0 pwl(0 0 {t0-60n} 0 {t0-50n} 0 {t0-40n} 0 {t0-30n} 0 {t0-20n} 0 {t0-10n} 0 {t0-1n} 0)
+ridle_points idle_points 0 1k
+
 * ota replica
 * the extracted core renumbers its devices, so vsat (vds - vdsat) is read from a second ota,
 * whose ports and inner nets are driven by sources that follow the stage's own nets. The
@@ -89,7 +94,9 @@ foreach name $case_names
   alterparam force_enable = $case_force[$position]
   alterparam force_level = $case_level[$position]
   reset
-  tran 0.5n $&tend 0 20n
+  * the 500 ns maximum step serves the idle wait and the power-up hold, where nothing switches.
+  * Around the clock edges, which are source breakpoints, the truncation-error test sets the step.
+  tran 0.5n $&tend 0 500n
 
   * largest level of each inner net under either name
   foreach net tail foldp foldn srcp srcn
