@@ -3,10 +3,11 @@ stage residue over a dc sweep of the input, at each decision whose residue stays
 .include spice/bias.spice
 .include spice/mdac_switches.spice
 .include spice/comparator.spice
-.include spice/level_shifter_down.spice
 .include benches/model/stage.spice
 
-.options klu rshunt=1e12
+* trapezoidal integration runs this deck in about three quarters of the time that gear takes,
+* and moves the residues at the end of amplify by under 0.04 mV
+.options klu rshunt=1e12 method=trap
 .save v(outp) v(outn)
 
 .control

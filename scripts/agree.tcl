@@ -91,31 +91,13 @@ proc agree::worst {model transistor} {
     return [list $worst $where]
 }
 
-# the transient is noiseless, so the model runs without its noise terms
-proc agree::quiet_parameters {text} {
-    set lines {}
-    set found 0
-    foreach line [split [string trimright $text \n] \n] {
-        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        if {[lindex $words 0] in {noise_sample noise_amplify}} {
-            set line [format "%-14s 0" [lindex $words 0]]
-            incr found
-        }
-        lappend lines $line
-    }
-    if {$found != 2} {
-        error "parameter file without both noise terms"
-    }
-    return "[join $lines \n]\n"
-}
-
 proc agree::main {} {
     set dir [model_params::environment SIGNOFF_DIR]
     set vdd [measure::number [model_params::environment SIGNOFF_VDD]]
     set root $model_params::root
 
     # parameters of this corner, then the transistor sweep
-    model_params::main
+    lassign [model_params::measure $dir 0] values step
     set points [agree::points]
     set period [model_params::period_ns 6e6]
     lassign [model_params::schedule [agree::cycles $points] $period $model_params::start_ns $vdd] sources times end
@@ -127,8 +109,10 @@ proc agree::main {} {
     set transistor [agree::transistor_residues $waveform $times [llength $points]]
 
     # the model on the same points
+    set corner [model_params::environment SIGNOFF_CORNER]
     set channel [open [file join $dir agree_params.txt] w]
-    puts -nonewline $channel [agree::quiet_parameters [model_params::read_file [file join $dir params.txt]]]
+    puts -nonewline $channel [model_params::format_file [model_params::clocked $values $step 6mhz] \
+        [list "stage parameters at corner $corner, 6.0 MHz clock, without noise and with nominal thresholds"]]
     close $channel
     set channel [open [file join $dir agree_points.txt] w]
     foreach point $points {

@@ -569,8 +569,10 @@ proc model_params::format_file {values comments} {
     return "[join $lines \n]\n"
 }
 
-# every parameter at both clocks, from the four decks
-proc model_params::measure {dir} {
+# Every parameter at both clocks, from the four decks. Without full, the comparator and noise
+# decks are left out for the agreement sweep, which forces every decision and runs without
+# noise, and the thresholds are taken as nominal.
+proc model_params::measure {dir {full 1}} {
     variable vref
     model_params::spiceinit $dir
     set vdd [measure::number [model_params::environment SIGNOFF_VDD]]
@@ -589,12 +591,18 @@ proc model_params::measure {dir} {
     lassign [model_params::effective_gain $log] gain small_signal
     dict set values ota_gain $gain
 
-    set log [model_params::ngspice [model_params::deck benches/model/comparator.sp $dir ""]]
-    set values [dict merge $values [model_params::thresholds $log]]
-
     set stage_gain [expr {1.0 + ([dict get $values ratio_a_p] + [dict get $values ratio_a_n]) / 2.0}]
-    set log [model_params::ngspice [model_params::deck benches/model/noise.sp $dir ""]]
-    set values [dict merge $values [model_params::noise $log $stage_gain]]
+    if {$full} {
+        set log [model_params::ngspice [model_params::deck benches/model/comparator.sp $dir ""]]
+        set values [dict merge $values [model_params::thresholds $log]]
+        set log [model_params::ngspice [model_params::deck benches/model/noise.sp $dir ""]]
+        set values [dict merge $values [model_params::noise $log $stage_gain]]
+    } else {
+        dict set values threshold_hi [expr {$vref / 4.0}]
+        dict set values threshold_lo [expr {-$vref / 4.0}]
+        dict set values noise_sample 0.0
+        dict set values noise_amplify 0.0
+    }
 
     set period [model_params::period_ns 6e6]
     lassign [model_params::schedule [model_params::step_cycles 300.0] $period $model_params::start_ns $vdd] sources times end
@@ -615,6 +623,14 @@ proc model_params::measure {dir} {
     return [list $values $step $kind $small_signal]
 }
 
+# the values with the settling terms of one clock, 6mhz or 12mhz
+proc model_params::clocked {values step clock} {
+    set hertz [dict get {6mhz 6e6 12mhz 12e6} $clock]
+    return [dict merge $values [list settle_error [dict get $step settle_error_$clock] \
+        slew_v_per_ns [dict get $step slew_$clock] \
+        amplify_ns [model_params::amplify_ns [model_params::period_ns $hertz]]]]
+}
+
 proc model_params::main {} {
     set dir [model_params::environment SIGNOFF_DIR]
     set corner [model_params::environment SIGNOFF_CORNER]
@@ -625,10 +641,7 @@ proc model_params::main {} {
     lassign [model_params::measure $dir] values step kind small_signal
 
     foreach clock {6mhz 12mhz} hertz {6e6 12e6} file {params.txt params_12mhz.txt} {
-        set settle [dict get $step settle_error_$clock]
-        set clocked [dict merge $values [list settle_error $settle \
-            slew_v_per_ns [dict get $step slew_$clock] \
-            amplify_ns [model_params::amplify_ns [model_params::period_ns $hertz]]]]
+        set clocked [model_params::clocked $values $step $clock]
         set comments [list \
             "stage parameters at corner $corner, mismatch seed $seed, [expr {$hertz / 1e6}] MHz clock" \
             "measured by scripts/model_params.tcl from benches/model/*.sp on the $kind core" \

@@ -62,12 +62,4 @@ test worst-2 {unequal lists fail} -body {
     agree::worst {0.1 0.2} {0.1}
 } -returnCodes error -result {2 model residues against 1 transistor residues}
 
-test quiet-1 {noise terms set to zero, everything else kept} -body {
-    split [agree::quiet_parameters [case params.txt]] \n
-} -result {{# stage parameters for a test} {ratio_a_p      0.93788} {ratio_a_n      0.93788} {noise_sample   0} {noise_amplify  0} {vref           1} {}}
-
-test quiet-2 {a file without both noise terms fails} -body {
-    agree::quiet_parameters [case params_one_noise.txt]
-} -returnCodes error -result {parameter file without both noise terms}
-
 cleanupTests

@@ -55,11 +55,13 @@ xdown_lo avdd 0 dvdd 0 out_lo lo level_shifter_down
 cbridge_hi hi 0 5f
 cbridge_lo lo 0 5f
 
-* the decision on the second residue is read late in cycle 2
-.csparam tend={3*tclk-2n}
+* the decision on the second residue is read late in phase 1 of cycle 2, where the latch
+* holds it, and the run stops there
+.csparam tend={2*tclk+80n}
 .csparam read_from={2*tclk+50n}
 .csparam logic_half={dvdd/2}
-.option rshunt=1e12
+* trapezoidal integration gives the same bisection intervals in half the time
+.option rshunt=1e12 method=trap
 .save v(hi) v(lo)
 
 .control

@@ -60,7 +60,6 @@ bsample sample 0 v = v(at_p1) - (15*v(asb_p1) + 16*v(afb_p1))/31 - v(at_n1) + (1
 bresidue residue 0 v = v(bt_p) - (15*v(bsb_p) + 16*v(bfb_p))/31 - v(bt_n) + (15*v(bsb_n) + 16*v(bfb_n))/31
 
 .control
-op
 noise v(sample) vin dec 20 100 100g
 setplot noise2
 let sample_v = onoise_total

@@ -3,7 +3,6 @@
 * slow_hot, and the transient one leaves the pin about 18 mv short, which 10 nf recovers
 * within the warm-up (250 ns); a cycle's dac charge moves it by under 0.1 mv
 vsupply avdd 0 {vdd}
-vlogic dvdd 0 {dvdd}
 vref reference 0 1.0
 rref reference vrefp 25
 cref vrefp 0 10n
@@ -29,10 +28,8 @@ xswitch avdd 0 inp inn vcm vx vrefp vmid sump sumn outp outn
 + a_dp a_dpb a_dn a_dnb a_dz a_dzb b_top b_topb b_sum b_sumb b_vcm b_vcmb b_res b_resb
 + b_fb b_fbb b_dp b_dpb b_dn b_dnb b_dz b_dzb cin cinb mdac_switches
 
-* sub-adc as the stage's load, the low comparator with its inputs swapped
+* sub-adc as the stage's load, the low comparator with its inputs swapped. the schedule
+* drives the dac switches, so the level shifters behind the comparators are left out. they
+* load only the comparator outputs and took a tenth of the run time
 xhigh avdd 0 inp inn outp outn vrefp vcm hi_a hi_ab ph1 ph1b ph2e ph2eb cin cinb cres cresb comparator
 xlow avdd 0 inn inp outn outp vrefp vcm lo_a lo_ab ph1 ph1b ph2e ph2eb cin cinb cres cresb comparator
-xdown_hi avdd 0 dvdd 0 hi_a hi level_shifter_down
-xdown_lo avdd 0 dvdd 0 lo_a lo level_shifter_down
-cbridge_hi hi 0 5f
-cbridge_lo lo 0 5f

@@ -3,9 +3,10 @@ stage residue for a schedule of inputs and decisions, with a held full-scale ste
 .include spice/bias.spice
 .include spice/mdac_switches.spice
 .include spice/comparator.spice
-.include spice/level_shifter_down.spice
 .include benches/model/stage.spice
 
+* gear integration is kept here, because trapezoidal moves the settling error at 12 mhz from
+* 1.4e-3 to 2.5e-3
 .options klu rshunt=1e12
 .save v(outp) v(outn)
 
