@@ -175,7 +175,10 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=7
 save avdd dvdd clk run samp_in cal amp_a amp_b force force_hi rst_a rst_b hi lo ph1_h ph1_hb ph2_h ph2_hb ph2e_h ph2e_hb cin_h cin_hb cres_h cres_hb a_top_h a_top_hb a_sum_h a_sum_hb a_in_h a_in_hb a_vcm_h a_vcm_hb a_res_h a_res_hb a_fb_h a_fb_hb a_dp_h a_dp_hb a_dn_h a_dn_hb a_dz_h a_dz_hb b_top_h b_top_hb b_sum_h b_sum_hb b_vcm_h b_vcm_hb b_res_h b_res_hb b_fb_h b_fb_hb b_dp_h b_dp_hb b_dn_h b_dn_hb b_dz_h b_dz_hb
-tran 0.1n 3883.3n 0 2n
+* the trapezoidal rule takes about a third less cpu than gear here, and the edges set the
+* step, so a 10 ns maximum step only thins the flat stretches
+option method=trap klu
+tran 0.1n 3883.3n 0 10n
 wrdata phases.txt v(avdd) v(dvdd) v(clk) v(run) v(samp_in) v(cal) v(amp_a) v(amp_b) v(force) v(force_hi) v(rst_a) v(rst_b) v(hi) v(lo) v(ph1_h) v(ph1_hb) v(ph2_h) v(ph2_hb) v(ph2e_h) v(ph2e_hb) v(cin_h) v(cin_hb) v(cres_h) v(cres_hb) v(a_top_h) v(a_top_hb) v(a_sum_h) v(a_sum_hb) v(a_in_h) v(a_in_hb) v(a_vcm_h) v(a_vcm_hb) v(a_res_h) v(a_res_hb) v(a_fb_h) v(a_fb_hb) v(a_dp_h) v(a_dp_hb) v(a_dn_h) v(a_dn_hb) v(a_dz_h) v(a_dz_hb) v(b_top_h) v(b_top_hb) v(b_sum_h) v(b_sum_hb) v(b_vcm_h) v(b_vcm_hb) v(b_res_h) v(b_res_hb) v(b_fb_h) v(b_fb_hb) v(b_dp_h) v(b_dp_hb) v(b_dn_h) v(b_dn_hb) v(b_dz_h) v(b_dz_hb)
 .endc
 
