@@ -29,7 +29,7 @@ Each deck draws its own mismatch at the run's seed, so the parameters of one sam
 
 ## Stage decks
 
-step.sp and agree.sp share benches/model/stage.spice: the bias block, the core, the switch block and both comparators with their down shifters, as in the stage fixture, but with the switch controls driven straight from sources at AVDD through 100 Ω instead of through the clock generator and the 22 level shifters. This cuts a clocked cycle to about 5 s of CPU at tt. The sources follow the clock generator's phase order with 1 ns edges:
+step.sp and agree.sp share benches/model/stage.spice: the bias block, the core, the switch block and both comparators, as in the stage fixture but without the down shifters (the sources drive the DAC switches, so the shifters only loaded the comparator outputs), and with the switch controls driven straight from sources at AVDD through 100 Ω instead of through the clock generator and the 22 level shifters. This cuts a clocked cycle to about 5 s of CPU at tt. The sources follow the clock generator's phase order with 1 ns edges:
 
 | Phase | Edge starts rising | Edge starts falling |
 |---|---|---|
@@ -45,7 +45,7 @@ The operating point fails at slow_hot, and ngspice's transient operating point t
 
 The sweep takes 21 inputs from -1 V to +1 V in 0.1 V steps, each at every decision whose ideal residue (31/16 vin - d 15/16 V) stays within ±1 V, which is 33 points. Every point is one conversion: array A samples the input, then amplifies it with the point's decision on its DAC while array B samples the residue. The transistor residue is read on the OTA outputs where array B's top plates open.
 
-benches/agree_tb.sv runs analog_model in Icarus on the same points, with params.txt of the same corner and both noise terms set to zero (the transient is noiseless). It writes the point's decision over the comparators' outputs before the falling edge, so the DAC takes it. The figure residue_error_mv is the largest |model - transistor| over the points, and agree_table.txt lists every point. Array B's amplify phase is not part of the sweep.
+benches/agree_tb.sv runs analog_model in Icarus on the same points, with agree_params.txt of the same corner. That file is written from the core_ac and step decks alone, with the ideal thresholds of ±VREF/4 and both noise terms set to zero, because every decision of the sweep is forced and the transient is noiseless, so the comparator and noise decks are not run. It writes the point's decision over the comparators' outputs before the falling edge, so the DAC takes it. The figure residue_error_mv is the largest |model - transistor| over the points, and agree_table.txt lists every point. Array B's amplify phase is not part of the sweep.
 
 ## Results
 
@@ -69,7 +69,7 @@ The figures below come from the agree bench, run as `signoff sim build/params_co
 | noise_amplify (µV) | 72.2 | 203.6 | 60.7 | 65.6 |
 | residue_error_mv (agree) | 0.4243 | 0.4082 | 0.2318 | 0.3761 |
 
-At tt a run took about 4 minutes for the parameter decks and 7 minutes for the sweep, and at the other corners about 4 and 6 minutes, each on one core with the machine shared. No mismatch sample has been run through the agree bench, and the model bench's mismatch samples take their parameters from these decks at the sample's seed.
+At tt an agree run now takes about 8 minutes (2.4 for the core_ac and step decks, 5.8 for the sweep with the trapezoidal rule) and a model run about 5 minutes, each on one core with the machine shared; the sweep's move from gear to the trapezoidal rule changed the tt figure from 0.4243 to 0.402 mV. The table above is from the earlier gear runs. No mismatch sample has been run through the agree bench, and the model bench's mismatch samples take their parameters from these decks at the sample's seed.
 
 ## Effects outside the model
 
