@@ -50,8 +50,9 @@ xcmpn outn 0 cap_cmim w=8.1u l=8.1u
 bcm cm 0 v = (v(outp) + v(outn)) / 2
 
 .control
-option klu
-tran 0.5n 22u 0 5n
+* trapezoidal rule and a 20 ns maximum step, because the 1 ns phase edges set the step anyway
+option klu method=trap
+tran 0.5n 22u 0 20n
 meas tran vrefp_time_s when v(vrefp)=0.999 rise=1
 
 * output common mode 70 ns into each amplify phase, from a 0.5 ns grid
