@@ -26,7 +26,7 @@ vforce_hi force_hi_pin 0 pwl(0 0 1510.20n 0 1510.40n {dvdd} 1676.87n {dvdd} 1677
 rforce_hi force_hi_pin force_hi 1k
 vrst_a rst_a_pin 0 pwl(0 {dvdd} 760.20n {dvdd} 760.40n 0 926.87n 0 927.07n {dvdd} 1093.54n {dvdd} 1093.74n 0 1260.20n 0 1260.40n {dvdd} 1426.87n {dvdd} 1427.07n 0 1593.54n 0 1593.74n {dvdd} 1760.20n {dvdd} 1760.40n 0 1926.87n 0 1927.07n {dvdd} 2593.54n {dvdd} 2593.74n 0 2760.20n 0 2760.41n {dvdd} 2926.87n {dvdd} 2927.07n 0 3093.54n 0 3093.74n {dvdd} 3260.21n {dvdd} 3260.41n 0 3426.87n 0 3427.07n {dvdd} 3593.54n {dvdd} 3593.74n 0 3760.21n 0 3760.41n {dvdd})
 rrst_a rst_a_pin rst_a 1k
-vrst_b rst_b_pin 0 pwl(0 {dvdd} 593.53n {dvdd} 593.73n 0 760.20n 0 760.40n {dvdd} 926.87n {dvdd} 927.07n 0 1093.54n 0 1093.74n {dvdd} 1260.20n {dvdd} 1260.40n 0 1426.87n 0 1427.07n {dvdd} 1593.54n {dvdd} 1593.74n 0 1760.20n 0 1760.40n {dvdd} 1926.87n {dvdd} 1927.07n 0 2093.54n 0 2093.74n {dvdd} 2426.87n {dvdd} 2427.07n 0 2593.54n 0 2593.74n {dvdd} 2760.20n {dvdd} 2760.41n 0 2926.87n 0 2927.07n {dvdd} 3093.54n {dvdd} 3093.74n 0 3260.21n 0 3260.41n {dvdd} 3426.87n {dvdd} 3427.07n 0 3593.54n 0 3593.74n {dvdd})
+vrst_b rst_b_pin 0 pwl(0 {dvdd} 926.87n {dvdd} 927.07n 0 1093.54n 0 1093.74n {dvdd} 1593.54n {dvdd} 1593.74n 0 1760.20n 0 1760.40n {dvdd} 1926.87n {dvdd} 1927.07n 0 2093.54n 0 2093.74n {dvdd} 2760.20n {dvdd} 2760.41n 0 2926.87n 0 2927.07n {dvdd} 3426.87n {dvdd} 3427.07n 0 3593.54n 0 3593.74n {dvdd})
 rrst_b rst_b_pin rst_b 1k
 vhi hi_next 0 pwl(0 0 800.20n 0 800.40n {dvdd} 1133.54n {dvdd} 1133.74n 0 2633.54n 0 2633.74n {dvdd} 2800.20n {dvdd} 2800.41n 0 2966.87n 0 2967.07n {dvdd} 3133.54n {dvdd} 3133.74n 0 3466.87n 0 3467.07n {dvdd} 3633.54n {dvdd} 3633.74n 0)
 vlo lo_next 0 pwl(0 0 1133.54n 0 1133.74n {dvdd} 1300.20n {dvdd} 1300.40n 0 1466.87n 0 1467.07n {dvdd} 1633.54n {dvdd} 1633.74n 0 2800.20n 0 2800.41n {dvdd} 2966.87n {dvdd} 2967.07n 0 3300.21n 0 3300.41n {dvdd} 3466.87n {dvdd} 3467.07n 0)

@@ -135,5 +135,5 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
    * - R23
      - minor
      - Array B is not reset in cycle 0, so it still holds the previous conversion's last residue while array A samples the input. On the extracted core at tt this moves the new first residue by about -1.07 mV per volt of the held residue, a term that neither the calibration nor the model carries.
-     - Open: asserting rst_b in cycle 0 would clear it, provided the reset's kick on VCM does not disturb the comparators, which sample against VCM in the same phase. Until then the model's parameter decks reset both arrays before each sample.
-     - listed in signoff/pending (array_b_memory); to be covered by adc_dc back-to-back conversions of unequal inputs and the agreement sweep
+     - The logic asserts rst_b in cycle 0 too, so array B is cleared in phase 1 of cycle 0 while array A's top plates are still held at VX. The model's parameter decks reset both arrays before each sample, as the converter now does.
+     - adc_dc, whose conversions follow one another with unequal inputs: at tt the codes 77, 410, 665, 973 (0.6 LSB, 1.2 LSB before), at slow_hot 0.8 LSB (1.2 before) and at the third mismatch sample 0.6 LSB (0.8 before), runs outside CI; make test-logic checks the control sequence

@@ -135,9 +135,11 @@ module adc_logic (
       decision_hi <= 1'b0;
       decision_lo <= 1'b0;
     end else begin
+      // Array B is also cleared in cycle 0, because the last residue that it held through
+      // cycle 0 moved the next first residue by about 1 mV per volt.
       if (converting_next) begin
         rst_a <= !cycle_next[0];
-        rst_b <= cycle_next[0];
+        rst_b <= cycle_next[0] || cycle_next == 4'd0;
       end else begin
         rst_a <= 1'b1;
         rst_b <= mode_next != CAL_TAIL;

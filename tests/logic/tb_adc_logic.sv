@@ -229,7 +229,7 @@ module tb_adc_logic;
       force_e = c == 1 && m < TAIL;
       force_hi_e = c == 1 && m >= CAL_START + 12 && m < TAIL;
       rst_a_e = c % 2 == 0;
-      rst_b_e = c % 2 == 1;
+      rst_b_e = c % 2 == 1 || c == 0;
     end
     if (m == TAIL) begin
       run_e = 1'b1;

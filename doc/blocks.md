@@ -107,6 +107,6 @@ The logic (rtl/) runs in ngspice through d_cosim. It reads CLK, RST_N and the de
 | amp_b | rising | cycles 2, 4, ... 10 |
 | force, force_hi | rising | cycle 1 of a calibration conversion, d1 = -1 (force_hi low) or +1 (force_hi high) |
 | rst_a | falling | the next phase 1 is that of cycle 0, 2, ... 10 |
-| rst_b | falling | the next phase 1 is that of cycle 1, 3, ... 11 |
+| rst_b | falling | the next phase 1 is that of cycle 0, 1, 3, ... 11 |
 
 Decision d(k) is taken on the falling edge of cycle k for k = 1 to 11, and d12 on the falling edge of the next cycle 0.

@@ -167,7 +167,6 @@ signoff/pending lists every row that is not met yet. At this revision it holds t
 | dc_code_error | met at tt, slow_hot and slow_cold; the fast_cold run stops at 23.33 us with 'timestep too small' |
 | overrange_recovery | met where adc_dc finished; the fast_cold run stops before its conversions |
 | dac_common_mode | 69.1 mV against 5 mV |
-| array_b_memory | array B keeps the previous residue through cycle 0 and moves the next first residue by about -1.07 mV per volt of it (design review R23) |
 
 One adc_dc run takes 45 to 70 minutes of CPU, three to five times the 15 minutes aimed at.
 

@@ -75,4 +75,4 @@ At tt an agree run now takes about 8 minutes (2.4 for the core_ac and step decks
 
 The remaining error of the sweep is an odd function of the residue and stays below 0.43 mV at every corner. At tt and fast_cold it grows beyond a residue of about 0.7 V. At slow_hot it follows the OTA's gain curve, which falls from 5030 at zero swing to 1745 at ±1 V, against the single gain of the model.
 
-In the converter, array B still holds the previous conversion's last residue while array A samples the input. On the extracted core that residue moves the next first residue by about -1.07 mV per volt at tt (measured with the stage deck, array B left unreset before the sample). The stage decks reset both arrays in phase 1 before every sample, so neither the parameters nor the agreement contain this term, and the model does not carry it.
+In the converter, array B used to hold the previous conversion's last residue while array A sampled the input. On the extracted core that residue moved the next first residue by about -1.07 mV per volt at tt (measured with the stage deck, array B left unreset before the sample). The logic now clears array B in cycle 0, and the stage decks reset both arrays in phase 1 before every sample, so neither the converter, the parameters nor the model carry this term.
