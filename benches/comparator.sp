@@ -104,7 +104,9 @@ let threshold_error_mv = error_hi
 if error_lo > error_hi
   let threshold_error_mv = error_lo
 end
-let power_uw = -1e6 * mean(i(vavdd)) * $&vdd_value
+* time-weighted, because the time points crowd at the edges
+meas tran supply_current avg i(vavdd)
+let power_uw = -1e6 * supply_current * $&vdd_value
 echo "vref_v = $&reference"
 echo "threshold_hi_mv = $&threshold_hi_mv"
 echo "threshold_lo_mv = $&threshold_lo_mv"
