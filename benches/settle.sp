@@ -12,7 +12,9 @@ residue settling of the largest step, 70 ns into the amplify phase, against a he
 .csparam tcycle1={t0+tclk}
 .csparam tend_clocked={t0+1.5*tclk+100n}
 .csparam tend_held={t0+1.5*tclk+1.5u}
-.options klu
+* The error read is a few parts in 1e4 of the step, about what reltol 1e-4 lets the integration
+* drift, so this bench runs ten times tighter.
+.options klu reltol=1e-5
 .save v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 
 .control
