@@ -71,11 +71,11 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - serious
      - adc_dc stopped with 'timestep too small' at clock edges (tt at 20 us with reltol 1e-3, 3.667 us without any XSPICE device) and in the fast_cold supply ramp, where all 22 shifter latches resolved together.
      - reltol 1e-4 (the configuration's own) kept. Every shifter is held open by a shared DVDD monitor (level_shifter_hold) while DVDD is low. The bench's 100 nF pin capacitors carry a 20 mOhm series resistance. The maximum step is 5 ns: with 20 ns the runs stopped at clock edges (tt at 4.833 us without the series resistance, then tt at 19.83 us and slow_hot at 23.17 us in the calibration, fast_cold at 1.20 us in the ramp), and with 5 ns slow_hot and fast_cold ran to their end.
-     - adc_dc at every corner and sample: all ran through in the clean-clone CI run except fast_cold, which stops at 23.33 us with trapezoidal integration (listed in signoff/pending)
+     - adc_dc at every corner and sample: all ran through in the clean-clone CI run except fast_cold, which stops at 23.33 us with trapezoidal integration (listed in signoff/pending). Its rerun with the stage nodes, phases and controls saved showed both calibration conversions within 1.0 mV of the ideal chain and the stop on the rising clock edge that starts the idle search, with no control moving
    * - R11
      - serious
      - A third of adc_dc's time points fell in idle cycles, and about 780 of the 1,000 devices sat in the clock generator and the 22 level shifters.
-     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720) and 12 search evaluations. A profile of a 6 us window put 86 % of the CPU in device evaluation, 640 time points in a warm-up cycle (mostly within 7 ns of each clock edge) and 27 % of the points rejected, so the remaining lever is the integration method: trapezoidal integration (tried with abstol 1e-10 and vntol 1e-5) gave the same codes, radix and decisions as gear at tt in 52 instead of 72 minutes of CPU (machine shared). adc_dc keeps the default tolerances with it, because with the looser ones fast_cold stopped at 4.08 us. In the clean-clone CI run every corner and sample ran through in 60 to 68 minutes with eight runs on eight cores, except fast_cold, which stops at 23.33 us. That is still far over the 15-minute aim; the bench's minutes are 90, below the 50 % margin because CI itself stops at 120 minutes.
+     - RC gap delays instead of delay cells, 11-device shifters (570 devices in the switching logic with the 144 of the control latches, against 720) and 12 search evaluations. A profile of a 6 us window put 86 % of the CPU in device evaluation, 640 time points in a warm-up cycle (mostly within 7 ns of each clock edge) and 27 % of the points rejected, so the remaining lever is the integration method: trapezoidal integration (tried with abstol 1e-10 and vntol 1e-5) gave the same codes, radix and decisions as gear at tt in 52 instead of 72 minutes of CPU (machine shared). adc_dc keeps the default tolerances with it, because with the looser ones fast_cold stopped at 4.08 us. In the clean-clone CI run every corner and sample ran through in 60 to 68 minutes with eight runs on eight cores, except fast_cold, which stops at 23.33 us. That is still far over the 15-minute aim; the bench's minutes are 90, below the 50 % margin because CI itself stops at 120 minutes. A 20 ns maximum step with trapezoidal integration, to let the idle cycles coast, stopped at every corner tried (doc/failures.md), so CI time was bought back in the other benches instead: the trapezoidal rule in agree, phases and startup, fewer decks and devices in agree and the model's parameter decks, a long step through saturation's idle wait, and the configuration listing the longest benches first.
      - adc_dc run time per corner in the README
    * - R12
      - minor

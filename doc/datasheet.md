@@ -96,7 +96,7 @@ The sequence below starts when RST_N is released. Cycles are counted in rising C
 | Step | Cycles | Analog |
 |---|---|---|
 | reset | 1 | idle |
-| wait | 96 (16 us) | clocked for the first 12 cycles, so the bias and the common-mode loop settle, then idle |
+| wait | 96 (16 us) | clocked for the first 16 cycles, so the bias and the common-mode loop settle, then idle |
 | calibration conversion, d1 forced to -1 | 12 | clocked, array A samples VCM |
 | calibration conversion, d1 forced to +1 | 12 | clocked, array A samples VCM |
 | tail | 1 | clocked, gives d12 of the second conversion |
