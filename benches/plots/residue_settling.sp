@@ -12,7 +12,8 @@ residue of the largest step through one clocked and one held amplify phase, wave
 .csparam tcycle1={t0+tclk}
 .csparam tend_clocked={t0+1.5*tclk+100n}
 .csparam tend_held={t0+1.5*tclk+1.5u}
-.options klu
+* the same tolerance as the settle bench, whose error is a few parts in 1e4 of the step
+.options klu reltol=1e-5
 .save v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 
 .control

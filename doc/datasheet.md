@@ -117,17 +117,17 @@ Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40
 
 ### Transistor level
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-21 at revision ed719f5 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure in this table comes from the clean-clone CI run of 2026-12-21 at revision dab4867 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Min | Typ | Max | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, slow_cold | 1.2 LSB | 1.2 LSB, slow_hot | extracted | adc_dc | open: the fast_cold run stops at 23.33 us ('timestep too small') |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.8 LSB | | 1.2 LSB | extracted | adc_dc | met |
-| Offset, mean code error of the four inputs | | -0.45 LSB, samples 3 and 4 | 0.05 LSB | 0.55 LSB, sample 1 | extracted | adc_dc | printed |
-| Calibrated radix x | | 0.516212, slow_cold | 0.516312 | 0.516567, slow_hot | extracted | adc_dc | printed |
-| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 78 | | extracted | adc_dc | met where the run finished (not fast_cold) |
+| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, tt and slow_cold | 0.6 LSB | 0.8 LSB, slow_hot | extracted | adc_dc | open: the fast_cold run stops at 20.67 us ('timestep too small') |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.4 LSB | | 0.8 LSB | extracted | adc_dc | met |
+| Offset, mean code error of the four inputs | | -0.7 LSB, sample 4 | 0.05 LSB | 0.3 LSB, samples 1 and 2 | extracted | adc_dc | printed |
+| Calibrated radix x | | 0.516098, slow_cold | 0.516212 | 0.516468, slow_hot | extracted | adc_dc | printed |
+| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc | met where the run finished (not fast_cold) |
 | Analog power while converting | at most 3 mW at tt | 1.83 mW, slow_hot and slow_cold (2.7 V) | 2.31 mW | | extracted | adc_dc | met |
-| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.031 mV, slow_hot | extracted | settle | met |
+| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.294 mV, slow_hot (reltol 1e-5) | extracted | settle | met |
 | OTA DC gain | at least 60 dB | 74.0 dB, slow_hot | 78.3 dB | 79.6 dB, fast_cold | schematic | ota_ac | met |
 | OTA differential phase margin | at least 60 deg | 87.4 deg, fast_cold | 88.2 deg | 89.8 deg, slow_hot | schematic | ota_ac | met |
 | Drawn core, differential phase margin | at least 60 deg | 88.1 deg, fast_cold | 89.0 deg | 90.7 deg, slow_hot | extracted | core_ac | met |
@@ -137,12 +137,12 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-21 at re
 | Start-up, OTA output common mode settled | at most 2 us | 1.17 us, tt, slow_cold, fast_cold | 1.17 us | 1.33 us, slow_hot | extracted | startup | met |
 | Comparator threshold error | at most 80 mV | 0.19 mV, slow_cold, fast_cold | 0.27 mV | 0.51 mV, slow_hot | schematic | comparator | met |
 | Comparator threshold error, 8 mismatch samples at tt | at most 80 mV | 4.7 mV | | 13.1 mV | schematic | comparator | met |
-| OTA saturation margin at the summing-node extremes | at least 50 mV | 133.5 mV, slow_cold | | 135.2 mV, fast_cold | extracted | saturation | met |
-| Non-overlap gap at the switch gates | at least 1 ns | 1.78 ns, fast_cold crossing (125 C, AVDD 2.7 V, DVDD 1.32 V) | 2.39 ns | 3.58 ns, slow_cold crossing (AVDD 3.6 V, DVDD 1.08 V) | schematic | phases, four corners and both supply crossings | met, no stuck phase and no misplaced pulse |
-| Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.42 mV | 0.42 mV, tt | extracted and model | agree | met |
-| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt in an earlier run | not met |
+| OTA saturation margin at the summing-node extremes | at least 50 mV | 133.6 mV, slow_cold | | 135.5 mV, fast_cold | extracted | saturation | met |
+| Non-overlap gap at the switch gates | at least 1 ns | 1.78 ns, fast_cold crossing (125 C, AVDD 2.7 V, DVDD 1.32 V) | 2.39 ns | 3.59 ns, slow_cold crossing (AVDD 3.6 V, DVDD 1.08 V) | schematic | phases, four corners and both supply crossings | met, no stuck phase and no misplaced pulse |
+| Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.40 mV | 0.40 mV, tt | extracted and model | agree | met |
+| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt outside CI | not met |
 
-The summing-node common mode misses its row because the d = 0 step draws about 0.8 pC from VMID, whose 3.9 pF decoupling is still 99 mV off 70 ns into the amplify phase. The planned fix drives d = 0 in two steps (first to VREFP and AVSS, then to VMID).
+The summing-node common mode misses its row because the d = 0 step draws about 0.8 pC from VMID, whose 3.9 pF decoupling is still 99 mV off 70 ns into the amplify phase. A VMID buffer and decoupling four times larger left 32.0 mV. The planned fix drives d = 0 in two steps (first to VREFP and AVSS, then to VMID).
 
 ### Model
 
@@ -153,8 +153,8 @@ The real-number model (doc/model.md) runs the unchanged logic through records fa
 | SNDR, -1 dBFS at 249.3 kHz | at least 56 dB | 59.75 dB, slow_hot | 60.33 dB | 60.57 dB, sample 4 | met |
 | DNL | within 0.6 LSB | 0.19 LSB, sample 1 | 0.23 LSB | 0.31 LSB, sample 4 | met |
 | INL | within 1.0 LSB | 0.20 LSB, sample 2 | 0.28 LSB | 0.36 LSB, sample 3 | met |
-| SFDR | at least 68 dB (stretch) | 79.6 dB, slow_cold | 80.0 dB | 81.5 dB, sample 1 | met |
-| ENOB, 1 MS/s (12 MHz clock) | at least 9 bits (stretch) | 9.79, slow_hot | 9.88 | 9.96, fast_cold | met |
+| SFDR | at least 68 dB (stretch) | 79.4 dB, slow_cold | 80.0 dB | 81.5 dB, sample 1 | met |
+| ENOB, 1 MS/s (12 MHz clock) | at least 9 bits (stretch) | 9.79, slow_hot | 9.88 | 9.97, fast_cold | met |
 
 The plots below use hand-set parameter files (tests/cases/model/realistic.txt, with a 0.2 % difference between arrays A and B, and ratio_low.txt), so that the curves show the calibration at work on a worse stage than the drawn one. With every Cs/Cf ratio 2 % below drawn the calibrated SNDR is 60.06 dB against 51.07 dB with the drawn radix, and the DNL 0.36 LSB against 1.00 LSB (`make model` at 4c795fa).
 
@@ -164,11 +164,13 @@ signoff/pending lists every row that is not met yet. At this revision it holds t
 
 | Row | State |
 |---|---|
-| dc_code_error | met at tt, slow_hot and slow_cold; the fast_cold run stops at 23.33 us with 'timestep too small' |
+| dc_code_error | met at tt, slow_hot and slow_cold; the fast_cold run stops at 20.67 us with 'timestep too small' |
 | overrange_recovery | met where adc_dc finished; the fast_cold run stops before its conversions |
-| dac_common_mode | 69.1 mV against 5 mV |
+| dac_common_mode | 69.1 mV against 5 mV (32.0 mV at best, three attempts) |
+| operating_point | the operating points of the benches with the whole analog converge only through ngspice's transient fallback |
+| model_settle_tolerance | the model's settling term is read at reltol 1e-4, at which the settle bench read ten times too low |
 
-One adc_dc run takes 45 to 70 minutes of CPU, three to five times the 15 minutes aimed at.
+One adc_dc run took 49 to 57 minutes in the CI run with eight runs on eight cores, three to four times the 15 minutes aimed at.
 
 ## Error budget
 
@@ -180,10 +182,10 @@ The budget refers every error term to the input, summed over the cycles with a w
 | array A against B | 0.32 LSB DNL with rounding | 0.44 LSB DNL with a 0.2 % difference | model, realistic.txt |
 | Cs P/N mismatch with the DAC common-mode step | 0.27 LSB (1 sigma) at 3.6 V | common-mode spread 69.1 mV against 5 mV, not met | mdac_cm, extracted, tt |
 | finite OTA gain | 0.3 LSB gain error, 0.1 LSB INL, at 72 dB | 74.0 dB at the worst corner | ota_ac, schematic |
-| incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | 0.031 mV | settle, extracted, slow_hot |
+| incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | 0.294 mV, over the budget and within the 0.5 mV limit | settle, extracted, slow_hot, reltol 1e-5 |
 | comparator threshold | ±80 mV against ±250 mV of redundancy | 0.51 mV worst corner, 13.1 mV worst mismatch sample | comparator, schematic |
 | raw-code rounding | 0.25 LSB DNL | 0.13 LSB DNL | model, ideal stage |
-| offset, untrimmed | 0.7 LSB at 2.5 sigma | -0.45 to 0.55 LSB over the four mismatch samples | adc_dc, extracted |
+| offset, untrimmed | 0.7 LSB at 2.5 sigma | -0.7 to 0.3 LSB over the four mismatch samples | adc_dc, extracted |
 | noise | 170 uVrms | 158 uVrms (estimate from .noise) | noise, schematic, slow_hot |
 
 The four DC inputs share their 2 LSB between quantization (0.5 LSB), offset at 2.5 sigma (0.96 LSB with the Cs P/N term), gain error (0.4 LSB) and INL (0.3 LSB).
