@@ -219,4 +219,4 @@ The plots in doc/plots/ are generated files, and `make plots` regenerates every 
 
 ![Residue settling](plots/residue_settling.png)
 
-*Differential residue of the largest step (full-scale input, d1 forced to +1) through the first amplify phase of array A, and its error against the final value of a second run with the amplify phase held for 1.5 us. Extracted core with every other block from its schematic, at slow_hot (ss, 2.7 V, 125 C), from benches/plots/residue_settling.sp run by `make plots` through `signoff sim`. The error 70 ns into the phase is -0.031 mV, and the phase lasts 80.7 ns at the gate of array A's summing switch. The steps after 77 ns are the switches opening at the end of the phase.*
+*Differential residue of the largest step (full-scale input, d1 forced to +1) through the first amplify phase of array A, and its error against the final value of a second run with the amplify phase held for 1.5 us. Extracted core with every other block from its schematic, at slow_hot (ss, 2.7 V, 125 C), from benches/plots/residue_settling.sp run by `make plots` through `signoff sim` with reltol 1e-5, as the settle bench runs. The error 70 ns into the phase is -0.295 mV, and the phase lasts 80.7 ns at the gate of array A's summing switch. The steps after 77 ns are the switches opening at the end of the phase.*
