@@ -136,4 +136,4 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - minor
      - Array B is not reset in cycle 0, so it still holds the previous conversion's last residue while array A samples the input. On the extracted core at tt this moves the new first residue by about -1.07 mV per volt of the held residue, a term that neither the calibration nor the model carries.
      - The logic asserts rst_b in cycle 0 too, so array B is cleared in phase 1 of cycle 0 while array A's top plates are still held at VX. The model's parameter decks reset both arrays before each sample, as the converter now does.
-     - adc_dc, whose conversions follow one another with unequal inputs: at tt the codes 77, 410, 665, 973 (0.6 LSB, 1.2 LSB before), at slow_hot 0.8 LSB (1.2 before) and at the third mismatch sample 0.6 LSB (0.8 before), runs outside CI; make test-logic checks the control sequence
+     - adc_dc, whose conversions follow one another with unequal inputs: at tt the codes 77, 410, 665, 973 (0.6 LSB, 1.2 LSB before), at slow_hot 0.8 LSB (1.2 before) and at the third mismatch sample 0.6 LSB (0.8 before), in runs outside CI and again in the clean-clone CI run at dab4867; make test-logic checks the control sequence
