@@ -99,7 +99,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | The fast_cold stop of adc_dc at 23.33 us, traced with the stage nodes, phases and controls saved | both calibration conversions ran with every residue within 1.0 mV of the ideal chain for the decisions taken, and the stop falls on the rising clock edge that ends the calibration tail and starts the idle search, with the clock input at 0.52 V, every phase settled and no control moving | open. Nothing in the stage or the sequence is wrong up to the stop, so the row stays pending with this trace |
 | comparator printed power_uw 370 uW with gear and 395 uW with the trapezoidal rule at tt, with the same trip points | the mean of i(vavdd) was taken over the time points, which crowd at the edges, not over time | a time-weighted average (meas avg): 26.3 uW at tt; no row reads power_uw |
 | startup counts its 1.33 us at slow_hot from the end of the supply and bias ramp, while the reference pin is still charging (25 ohm into 100 nF, within 1 mV of 1 V only 16.8 us after the ramp) | the output common mode follows the reference and creeps about 5 mV after the count ends (1.2904 V at cycle 15, 1.2954 V at cycle 123) | open: the creep takes half of the 10 mV band, and the count starts where the row puts it, at the supplies and bias |
-| settle read 0.031 mV at slow_hot with the configuration's reltol 1e-4, and 0.346 mV when time points were added every 10 ns through the amplify phase | an error of a few parts in 1e4 of a 1 V step is what reltol 1e-4 lets the integration drift, so the figure followed the time grid | settle runs with reltol 1e-5: the held run then reads 0.294 mV (v70 0.999229 V against 0.999523 V), 11.6 minutes for that run alone |
+| settle read 0.031 mV at slow_hot with the configuration's reltol 1e-4, and 0.346 mV when time points were added every 10 ns through the amplify phase | an error of a few parts in 1e4 of a 1 V step is what reltol 1e-4 lets the integration drift, so the figure followed the time grid | settle runs with reltol 1e-5: the held run then reads 0.294 mV (v70 0.999229 V against 0.999523 V), 11.6 minutes for that run alone. A held run at reltol 3e-6 read 0.333 mV (0.999192 V against 0.999525 V), so the figure at 1e-5 is still about 0.04 mV low; both are inside the 0.5 mV limit |
 
 ## Model
 
