@@ -127,7 +127,7 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-21 at re
 | Calibrated radix x | | 0.516098, slow_cold | 0.516212 | 0.516468, slow_hot | extracted | adc_dc | printed |
 | Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc | met where the run finished (not fast_cold) |
 | Analog power while converting | at most 3 mW at tt | 1.83 mW, slow_hot and slow_cold (2.7 V) | 2.31 mW | | extracted | adc_dc | met |
-| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.294 mV, slow_hot (reltol 1e-5) | extracted | settle | met |
+| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.294 mV, slow_hot (reltol 1e-5; 0.333 mV in a held run at 3e-6 outside CI) | extracted | settle | met |
 | OTA DC gain | at least 60 dB | 74.0 dB, slow_hot | 78.3 dB | 79.6 dB, fast_cold | schematic | ota_ac | met |
 | OTA differential phase margin | at least 60 deg | 87.4 deg, fast_cold | 88.2 deg | 89.8 deg, slow_hot | schematic | ota_ac | met |
 | Drawn core, differential phase margin | at least 60 deg | 88.1 deg, fast_cold | 89.0 deg | 90.7 deg, slow_hot | extracted | core_ac | met |
