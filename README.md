@@ -43,7 +43,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-21 at revision d
 | ENOB at 1 MS/s (stretch) | at least 9 bits | 9.88 | 9.79 | 9.90 | 9.97 | model |
 | Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV (32.0 mV with VMID's buffer and decoupling four times larger) | | | | mdac_cm (signoff sim, outside CI), extracted core |
 
-The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is now cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the fast_cold run of adc_dc, the summing-node common mode, the operating points that converge only through ngspice's transient fallback, and the model's settling term read at reltol 1e-4.
+The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is now cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the fast_cold run of adc_dc, the summing-node common mode, and the operating points that converge only through ngspice's transient fallback.
 
 ## Ports
 

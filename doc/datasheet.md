@@ -168,7 +168,6 @@ signoff/pending lists every row that is not met yet. At this revision it holds t
 | overrange_recovery | met where adc_dc finished; the fast_cold run stops before its conversions |
 | dac_common_mode | 69.1 mV against 5 mV (32.0 mV at best, three attempts) |
 | operating_point | the operating points of the benches with the whole analog converge only through ngspice's transient fallback |
-| model_settle_tolerance | the model's settling term is read at reltol 1e-4, at which the settle bench read ten times too low |
 
 One adc_dc run took 49 to 57 minutes in the CI run with eight runs on eight cores, three to four times the 15 minutes aimed at.
 
