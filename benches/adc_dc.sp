@@ -39,9 +39,11 @@ vreset reset 0 pwl(0 0 {trst} 0 {trst+1n} {dvdd})
 rreset reset rst_n 50
 
 * differential input: over range, then the four dc inputs, each from the middle of the conversion before
+* the input ramps with the supplies. Driven into an unpowered converter, it forward-biased the input
+* switches' junctions, and the operating point then converged only through the transient fallback.
 .param tstep1={tfirst + 0.5*tconv}
-vcommon common 0 {vdd/2}
-vdiff diffin 0 pwl(0 1.05 {tstep1} 1.05 {tstep1+1n} -0.85
+vcommon common 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd/2})
+vdiff diffin 0 pwl(0 0 0.1u 0 {0.1u+tramp} 1.05 {tstep1} 1.05 {tstep1+1n} -0.85
 + {tstep1+tconv} -0.85 {tstep1+tconv+1n} -0.2
 + {tstep1+2*tconv} -0.2 {tstep1+2*tconv+1n} 0.3
 + {tstep1+3*tconv} 0.3 {tstep1+3*tconv+1n} 0.9)
