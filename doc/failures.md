@@ -113,4 +113,4 @@ Each failure met while building the converter, with its cause and the fix now in
 | Cs/Cf read 0.6 mV off in the agreement sweep at tt | the ratio was read from the top-plate current alone, which misses the couplings from the summing node to nets that follow the outputs (array B's plates, output wiring) | the ratio is measured from the whole summing node with every output-following net driven |
 | Agreement errors of 8 mV at slow_hot | the operating point fails there, and the transient fallback left the 100 nF reference pin about 18 mV low, which takes microseconds to recover through 25 ohm | the stage decks start inside a reset phase, with 1 Gohm from cmctl to vcmbias and 10 nF on the pin |
 | settle_error read 1.07e-3 at slow_hot | at 125 C the held residue droops about 2 mV/us through junction leakage | the final value is a line through the hold, taken back to the reading time (1.8e-5) |
-| The model's settling term followed the solver tolerance: at slow_hot the step deck read settle_error 1.8e-5 at 6 MHz and 0.0099 at 12 MHz with reltol 1e-4, and 5.4e-5 and 0.0109 with reltol 1e-5 (tt 1.33e-5 and 0.0026 either way) | reltol 1e-4 lets the truncation error of the tail sit near the figure, as it did in the settle bench | the step deck runs with reltol 1e-5 (about 4 minutes instead of 2.3 on a shared machine). The model at slow_hot moved from 59.75 to 59.83 dB SNDR, and its 12 MHz ENOB stayed at 9.79 bits (signoff sim model, outside CI) |
+| The model's settling term followed the solver tolerance: at slow_hot the step deck read settle_error 1.8e-5 at 6 MHz and 0.0099 at 12 MHz with reltol 1e-4, and 5.4e-5 and 0.0109 with reltol 1e-5. At tt the 12 MHz figure went from 0.0014 (earlier runs at 1e-4) to 0.00255, and the 6 MHz one stayed at 1.33e-5 | reltol 1e-4 lets the truncation error of the tail sit near the figure, as it did in the settle bench | the step deck runs with reltol 1e-5 (about 4 minutes instead of 2.3 on a shared machine). The model at slow_hot moved from 59.75 to 59.83 dB SNDR, and its 12 MHz ENOB stayed at 9.79 bits (signoff sim model, outside CI) |

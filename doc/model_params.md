@@ -69,7 +69,7 @@ The figures below come from the agree bench, run as `signoff sim build/params_co
 | noise_amplify (µV) | 72.2 | 203.6 | 60.7 | 65.6 |
 | residue_error_mv (agree) | 0.4243 | 0.4082 | 0.2318 | 0.3761 |
 
-The step deck now runs with reltol 1e-5. With it, signoff sim model read settle_error 5.4e-5 at 6 MHz and 0.0109 at 12 MHz at slow_hot, against 1.8e-5 and 0.0099 with 1e-4, and 1.33e-5 and 0.0026 at tt either way.
+The step deck now runs with reltol 1e-5. With it, signoff sim model read settle_error 5.4e-5 at 6 MHz and 0.0109 at 12 MHz at slow_hot, against 1.8e-5 and 0.0099 with 1e-4. At tt it read 1.33e-5 and 0.00255, where the table above has 0.0014 at 12 MHz.
 
 At tt an agree run now takes about 8 minutes (2.4 for the core_ac and step decks, 5.8 for the sweep with the trapezoidal rule) and a model run about 5 minutes, each on one core with the machine shared; the sweep's move from gear to the trapezoidal rule changed the tt figure from 0.4243 to 0.402 mV. The table above is from the earlier gear runs. No mismatch sample has been run through the agree bench, and the model bench's mismatch samples take their parameters from these decks at the sample's seed.
 
