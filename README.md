@@ -13,16 +13,16 @@ quasi-radix is a 10-bit, 500 kS/s cyclic ADC for general-purpose microcontroller
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 at revision dab4867 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/adc.toml), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup, saturation, agree and the model's parameter decks); ota_ac and noise use the core's cells from their schematics with the extracted wire loads; every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure below comes from the clean-clone CI run of 2026-12-21 at revision 4b079e9 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/adc.toml), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup, saturation, agree and the model's parameter decks); ota_ac and noise use the core's cells from their schematics with the extracted wire loads; every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench, netlist |
 |---|---|---|---|---|---|---|
-| DC code error after calibration | at most 2 LSB | 0.6 LSB (codes 77, 410, 665, 973) | 0.8 LSB (77, 410, 665, 972) | 0.6 LSB (77, 409, 666, 973) | run stopped at 20.67 us ('timestep too small') | adc_dc, extracted core |
-| DC code error, mismatch samples at tt | at most 2 LSB | 0.4, 0.4, 0.6 and 0.8 LSB (samples 1 to 4) | | | | adc_dc, extracted core |
-| Offset (mean code error of the four inputs) | printed | 0.05 LSB; samples 0.3, 0.3, -0.2, -0.7 | -0.2 LSB | 0.05 LSB | | adc_dc, extracted core |
-| Calibrated radix x | printed | 0.516212 | 0.516468 | 0.516098 | | adc_dc, extracted core |
-| Over-range input (+1.05 V), then -0.85 V | 1023, then within the DC limit | 1023, then 77 (samples 77, 77, 77, 76) | 1023, then 77 | 1023, then 77 | run stopped | adc_dc, extracted core |
-| Analog power while converting | at most 3 mW at tt | 2.31 mW | 1.83 mW | 1.83 mW | | adc_dc, extracted core |
+| DC code error after calibration | at most 2 LSB | 0.6 LSB (codes 77, 410, 665, 973) | 0.8 LSB (77, 410, 665, 972) | 0.6 LSB (77, 409, 666, 973) | 0.6 LSB (77, 410, 665, 973) | adc_dc, extracted core |
+| DC code error, mismatch samples at tt | at most 2 LSB | 0.4, 0.4 and 0.8 LSB (samples 1, 2 and 4); the third sample's run stopped at 49.0 us ('timestep too small') | | | | adc_dc, extracted core |
+| Offset (mean code error of the four inputs) | printed | 0.05 LSB; samples 0.3, 0.3, none, -0.7 | -0.2 LSB | 0.05 LSB | 0.05 LSB | adc_dc, extracted core |
+| Calibrated radix x | printed | 0.516212 | 0.516468 | 0.516098 | 0.516098 | adc_dc, extracted core |
+| Over-range input (+1.05 V), then -0.85 V | 1023, then within the DC limit | 1023, then 77 (samples 77, 77, none, 76) | 1023, then 77 | 1023, then 77 | 1023, then 77 | adc_dc, extracted core |
+| Analog power while converting | at most 3 mW at tt | 2.31 mW | 1.83 mW | 1.83 mW | 2.56 mW (3.6 V) | adc_dc, extracted core |
 | Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | 0.294 mV (reltol 1e-5) | | | settle, extracted core |
 | OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac, schematic |
 | Differential phase margin | at least 60 deg | 88.2 deg | 89.8 deg | 89.1 deg | 87.4 deg | ota_ac, schematic |
@@ -35,15 +35,15 @@ Every figure below comes from the clean-clone CI run of 2026-12-21 at revision d
 | Comparator threshold error, 8 mismatch samples | at most 80 mV | 4.7 to 13.1 mV | | | | comparator, schematic |
 | OTA saturation margin at the summing-node extremes | at least 50 mV | | | 133.6 mV | 135.5 mV | saturation, extracted core |
 | Phase gap, stuck phases and misplaced pulses | at least 1 ns, none, none | 2.39 ns, none | 3.14 ns, none | 3.55 ns, none (3.59 ns at AVDD 3.6 V, DVDD 1.08 V) | 1.80 ns, none (1.78 ns at 125 C, AVDD 2.7 V, DVDD 1.32 V) | phases, schematic |
-| Model residue against the transistors' | at most 1 mV | 0.40 mV | 0.34 mV | 0.23 mV | 0.37 mV | agree, extracted core and model |
+| Model residue against the transistors' | at most 1 mV | 0.40 mV | 0.36 mV | 0.23 mV | 0.38 mV | agree, extracted core and model |
 | SNDR, -1 dBFS near Nyquist | at least 56 dB | 60.3 dB; samples 60.3 to 60.6 dB | 59.8 dB | 60.4 dB | 60.3 dB | model, parameters from the extracted core |
-| DNL | at most 0.6 LSB | 0.23 LSB; samples 0.19 to 0.31 LSB | 0.25 LSB | 0.22 LSB | 0.25 LSB | model |
-| INL | at most 1 LSB | 0.28 LSB; samples 0.20 to 0.36 LSB | 0.30 LSB | 0.27 LSB | 0.27 LSB | model |
-| SFDR (stretch) | at least 68 dB | 80.0 dB | 80.6 dB | 79.4 dB | 80.6 dB | model |
-| ENOB at 1 MS/s (stretch) | at least 9 bits | 9.88 | 9.79 | 9.90 | 9.97 | model |
-| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV (32.0 mV with VMID's buffer and decoupling four times larger) | | | | mdac_cm (signoff sim, outside CI), extracted core |
+| DNL | at most 0.6 LSB | 0.23 LSB; samples 0.19 to 0.31 LSB | 0.27 LSB | 0.22 LSB | 0.25 LSB | model |
+| INL | at most 1 LSB | 0.28 LSB; samples 0.20 to 0.36 LSB | 0.28 LSB | 0.27 LSB | 0.27 LSB | model |
+| SFDR (stretch) | at least 68 dB | 80.0 dB | 81.3 dB | 79.6 dB | 80.6 dB | model |
+| ENOB at 1 MS/s (stretch) | at least 9 bits | 9.96 | 9.79 | 9.91 | 9.96 | model |
+| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV; a two-stage VMID buffer kept on the branch vmid-buffer reads 0.52 mV | 0.68 mV with that buffer | 0.28 mV with that buffer | 0.30 mV with that buffer | mdac_cm (signoff sim, outside CI), extracted core |
 
-The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is now cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the fast_cold run of adc_dc, the summing-node common mode, and the operating points that converge only through ngspice's transient fallback.
+The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. The input of adc_dc now ramps with the supplies, so its operating point converges directly at every run but slow_cold, and with it the fast_cold run converts. The model's step deck runs with reltol 1e-5, which took the 1 MS/s ENOB at tt from 9.88 to 9.96 bits and the SNDR at slow_hot from 59.75 to 59.83 dB against the run at dab4867. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the third mismatch sample of adc_dc, the summing-node common mode, and the operating points that converge only through ngspice's transient fallback.
 
 ## Ports
 
@@ -88,30 +88,30 @@ One adc_dc run covers about 61 us of the whole converter from power-up: about 1,
 | fast_cold | trapezoidal, abstol 1e-10, vntol 1e-5 | stopped at 4.08 us | 'timestep too small' in the warm-up |
 | fast_cold, first 4.6 us | trapezoidal | | passed that point, so adc_dc keeps the default tolerances |
 
-A 20 ns maximum step, which would let the idle cycles coast, stopped the trapezoidal runs at every corner tried (tt at 19.83 us, slow_cold at 1.54 us, the first mismatch sample at 4.0 us, fast_cold at 0.71 us), so adc_dc keeps 5 ns and the time was bought back in the other benches. The per-run minutes below are from the clean-clone CI run at dab4867, where every run shared the eight cores with seven others.
+A 20 ns maximum step, which would let the idle cycles coast, stopped the trapezoidal runs at every corner tried (tt at 19.83 us, slow_cold at 1.54 us, the first mismatch sample at 4.0 us, fast_cold at 0.71 us), and damped trapezoidal integration (xmu 0.45) did not change that (tt 20.0 us, slow_cold 19.83 us, fast_cold 1.20 us), so adc_dc keeps 5 ns and the time was bought back in the other benches. The per-run minutes below are from the clean-clone CI runs, where every run shared the eight cores with seven others.
 
-| Bench | Runs | Minutes a run, CI at dab4867 | Minutes a run, CI at ed719f5 | Change |
+| Bench | Runs | Minutes a run, CI at 4b079e9 | Minutes a run, CI at dab4867 | Change |
 |---|---|---|---|---|
-| adc_dc | 8 | 49 to 57 (fast_cold stopped at 15) | 60 to 68 (fast_cold stopped at 31) | array B cleared in cycle 0, no solver change |
-| saturation | 2 | 19 | 18 to 19 | long step (500 ns) through the power-up hold and the idle wait, with points placed in the idle window |
-| settle | 1 | 20 | 12 | reltol 1e-5, for an error of a few parts in 1e4 of the step |
-| agree | 4 | 7 to 8 | 9 to 11 | no comparator and noise decks, trapezoidal sweep, no down shifters in the stage decks |
-| phases | 6 | 5 to 8 | 6 to 8 | trapezoidal rule, KLU, 10 ns maximum step |
-| startup | 4 | 2 to 4 | 4 to 6 | trapezoidal rule, 20 ns maximum step |
-| model | 8 | 4 | 4 to 5 | shorter comparator search, trapezoidal rule there, no separate operating point in the noise deck |
-| flow | 1 | 16 | 12 | none |
-| comparator | 12 | 1 to 2 | 1 to 2 | power as a time-weighted average |
+| adc_dc | 8 | 49 to 59 (the third sample stopped at 30) | 49 to 57 (fast_cold stopped at 15) | input ramped with the supplies |
+| saturation | 2 | 20 to 21 | 19 | row listed first among the project's rows |
+| settle | 1 | 22 | 20 | none |
+| agree | 4 | 10 to 11 | 7 to 8 | step deck at reltol 1e-5 |
+| phases | 6 | 5 to 7 | 5 to 8 | none |
+| startup | 4 | 3 to 4 | 2 to 4 | none |
+| model | 8 | 5 to 6 | 4 | step deck at reltol 1e-5 |
+| flow | 1 | 16 | 16 | none |
+| comparator | 12 | 1 | 1 to 2 | none |
 
-signoff starts the benches in the order of the rows that read them, so saturation, whose row is the project's own, started only after the locked rows' benches, at 17:22 of a run that began at 16:15, and was the last bench to finish. The configuration now lists its row first among the project's rows, which is expected to start it about 7 minutes earlier; that order has not been run through CI.
+signoff starts the benches in the order of the rows that read them. With the saturation row first among the project's rows, saturation started 64 minutes into the spec check instead of 67, and it was again the last bench to finish.
 
-| CI step, clean clone at dab4867 | Wall time |
-|---|---|
-| build, tests, signoff/core.toml | 2 minutes |
-| signoff/adc.toml, spec | 85 minutes |
-| signoff/adc.toml, faults (two entries, agree at four corners for one of them) | 10 minutes |
-| whole .ci/run | 96 minutes |
+| CI step, clean clone | Wall time at 4b079e9 | Wall time at dab4867 |
+|---|---|---|
+| build, tests, signoff/core.toml | 1 minute | 2 minutes |
+| signoff/adc.toml, spec | 85 minutes | 85 minutes |
+| signoff/adc.toml, faults (two entries, agree at four corners for one of them) | 9 minutes | 10 minutes |
+| whole .ci/run | 96 minutes | 96 minutes |
 
-That is 24 minutes inside CI's limit of 120, and twice the 45 minutes aimed at. The earlier revision ed719f5 took 119 minutes, and the one after it did not finish within 120. adc_dc is still three to four times the 15 minutes aimed at for one run, and its limit stays at 90 minutes, below a 50 % margin over the measurement, because CI as a whole must finish within 120 minutes.
+That is 24 minutes inside CI's limit of 120, and twice the 45 minutes aimed at. The CI run of the previous landed revision took 104 minutes. With seven of the eight adc_dc runs converting, they hold seven cores for 49 to 59 minutes. adc_dc is still three to four times the 15 minutes aimed at for one run, and its limit stays at 90 minutes, below a 50 % margin over the measurement, because CI as a whole must finish within 120 minutes.
 
 ## Repository
 

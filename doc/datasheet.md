@@ -117,16 +117,16 @@ Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40
 
 ### Transistor level
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-21 at revision dab4867 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure in this table comes from the clean-clone CI run of 2026-12-21 at revision 4b079e9 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Min | Typ | Max | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, tt and slow_cold | 0.6 LSB | 0.8 LSB, slow_hot | extracted | adc_dc | open: the fast_cold run stops at 20.67 us ('timestep too small') |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.4 LSB | | 0.8 LSB | extracted | adc_dc | met |
+| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, tt, slow_cold and fast_cold | 0.6 LSB | 0.8 LSB, slow_hot | extracted | adc_dc | met |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.4 LSB, samples 1 and 2 | | 0.8 LSB, sample 4 | extracted | adc_dc | open: the third sample's run stops at 49.0 us ('timestep too small') |
 | Offset, mean code error of the four inputs | | -0.7 LSB, sample 4 | 0.05 LSB | 0.3 LSB, samples 1 and 2 | extracted | adc_dc | printed |
-| Calibrated radix x | | 0.516098, slow_cold | 0.516212 | 0.516468, slow_hot | extracted | adc_dc | printed |
-| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc | met where the run finished (not fast_cold) |
-| Analog power while converting | at most 3 mW at tt | 1.83 mW, slow_hot and slow_cold (2.7 V) | 2.31 mW | | extracted | adc_dc | met |
+| Calibrated radix x | | 0.516098, slow_cold and fast_cold | 0.516212 | 0.516468, slow_hot | extracted | adc_dc | printed |
+| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc | met at every corner |
+| Analog power while converting | at most 3 mW at tt | 1.83 mW, slow_hot and slow_cold (2.7 V) | 2.31 mW | 2.56 mW, fast_cold (3.6 V) | extracted | adc_dc | met |
 | Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.294 mV, slow_hot (reltol 1e-5; 0.333 mV in a held run at 3e-6 outside CI) | extracted | settle | met |
 | OTA DC gain | at least 60 dB | 74.0 dB, slow_hot | 78.3 dB | 79.6 dB, fast_cold | schematic | ota_ac | met |
 | OTA differential phase margin | at least 60 deg | 87.4 deg, fast_cold | 88.2 deg | 89.8 deg, slow_hot | schematic | ota_ac | met |
@@ -140,9 +140,9 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-21 at re
 | OTA saturation margin at the summing-node extremes | at least 50 mV | 133.6 mV, slow_cold | | 135.5 mV, fast_cold | extracted | saturation | met |
 | Non-overlap gap at the switch gates | at least 1 ns | 1.78 ns, fast_cold crossing (125 C, AVDD 2.7 V, DVDD 1.32 V) | 2.39 ns | 3.59 ns, slow_cold crossing (AVDD 3.6 V, DVDD 1.08 V) | schematic | phases, four corners and both supply crossings | met, no stuck phase and no misplaced pulse |
 | Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.40 mV | 0.40 mV, tt | extracted and model | agree | met |
-| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt outside CI | not met |
+| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt outside CI | not met (0.28 to 0.68 mV at the four corners with the buffer below) |
 
-The summing-node common mode misses its row because the d = 0 step draws about 0.8 pC from VMID, whose 3.9 pF decoupling is still 99 mV off 70 ns into the amplify phase. A VMID buffer and decoupling four times larger left 32.0 mV. The planned fix drives d = 0 in two steps (first to VREFP and AVSS, then to VMID).
+The summing-node common mode misses its row because the d = 0 step pushes about 0.8 pC into VMID, which the present buffer can sink only through its small NMOS mirror, so VMID is still 99 mV off 70 ns into the amplify phase. A two-stage VMID buffer with a 160 um NMOS sink under a 30 uA PMOS pull-up and Miller compensation reads 0.52, 0.68, 0.28 and 0.30 mV at tt, slow_hot, slow_cold and fast_cold (mdac_cm with `signoff sim`, outside CI), with 66.5 to 70.7 degrees of loop phase margin and about 0.10 mW more. It waits on the branch vmid-buffer until the whole-converter runs are repeated with it.
 
 ### Model
 
@@ -150,11 +150,11 @@ The real-number model (doc/model.md) runs the unchanged logic through records fa
 
 | Parameter | Limit | Min | Typ | Max | Status |
 |---|---|---|---|---|---|
-| SNDR, -1 dBFS at 249.3 kHz | at least 56 dB | 59.75 dB, slow_hot | 60.33 dB | 60.57 dB, sample 4 | met |
+| SNDR, -1 dBFS at 249.3 kHz | at least 56 dB | 59.83 dB, slow_hot | 60.33 dB | 60.57 dB, sample 4 | met |
 | DNL | within 0.6 LSB | 0.19 LSB, sample 1 | 0.23 LSB | 0.31 LSB, sample 4 | met |
 | INL | within 1.0 LSB | 0.20 LSB, sample 2 | 0.28 LSB | 0.36 LSB, sample 3 | met |
-| SFDR | at least 68 dB (stretch) | 79.4 dB, slow_cold | 80.0 dB | 81.5 dB, sample 1 | met |
-| ENOB, 1 MS/s (12 MHz clock) | at least 9 bits (stretch) | 9.79, slow_hot | 9.88 | 9.97, fast_cold | met |
+| SFDR | at least 68 dB (stretch) | 79.6 dB, slow_cold | 80.0 dB | 81.5 dB, sample 1 | met |
+| ENOB, 1 MS/s (12 MHz clock) | at least 9 bits (stretch) | 9.79, slow_hot | 9.96 | 9.98, sample 2 | met |
 
 The plots below use hand-set parameter files (tests/cases/model/realistic.txt, with a 0.2 % difference between arrays A and B, and ratio_low.txt), so that the curves show the calibration at work on a worse stage than the drawn one. With every Cs/Cf ratio 2 % below drawn the calibrated SNDR is 60.06 dB against 51.07 dB with the drawn radix, and the DNL 0.36 LSB against 1.00 LSB (`make model` at 4c795fa).
 
@@ -164,12 +164,11 @@ signoff/pending lists every row that is not met yet. At this revision it holds t
 
 | Row | State |
 |---|---|
-| dc_code_error | met at tt, slow_hot and slow_cold; the fast_cold run stops at 20.67 us with 'timestep too small' |
-| overrange_recovery | met where adc_dc finished; the fast_cold run stops before its conversions |
-| dac_common_mode | 69.1 mV against 5 mV (32.0 mV at best, three attempts) |
-| operating_point | the operating points of the benches with the whole analog converge only through ngspice's transient fallback |
+| dc_code_error_mismatch | met by samples 1, 2 and 4; the third sample's run stops at 49.0 us with 'timestep too small' |
+| dac_common_mode | 69.1 mV against 5 mV; 0.28 to 0.68 mV with the two-stage VMID buffer, not yet in the design |
+| operating_point | the operating points of startup, saturation, the model's noise decks and adc_dc at slow_cold converge only through ngspice's transient fallback |
 
-One adc_dc run took 49 to 57 minutes in the CI run with eight runs on eight cores, three to four times the 15 minutes aimed at.
+One adc_dc run took 49 to 59 minutes in the CI run with eight runs on eight cores, three to four times the 15 minutes aimed at.
 
 ## Error budget
 
