@@ -26,7 +26,7 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - serious
      - Shorting the Cs bottom plates for d = 0 leaves their common mode at VCM while d = +/-1 moves it to 0.5 V. With Cs P/N mismatch the step becomes a residue error at every change of d that the calibration cannot see.
      - d = 0 puts both Cs bottom plates on VMID = VREFP/2 (rppd divider with MIM decoupling), so the DAC common mode is 0.5 V for every decision.
-     - mdac_cm bench (row dac_common_mode): summing-node common mode for d = -1, 0 and +1. The run completes and shows 69 mV at tt, because the VMID buffer cannot sink the d = 0 DAC charge (listed in signoff/pending). A two-stage VMID buffer with an NMOS sink output reads 0.28 to 0.68 mV at the four corners (signoff sim, outside CI) and waits on the branch vmid-buffer, because with it adc_dc stopped at tt and in the first two mismatch samples
+     - mdac_cm bench (row dac_common_mode): summing-node common mode for d = -1, 0 and +1. The run completes and shows 69 mV at tt, because the VMID buffer cannot sink the d = 0 DAC charge (listed in signoff/pending). A two-stage VMID buffer with an NMOS sink output reads 0.28 to 0.68 mV at the four corners (signoff sim, outside CI) and waits on the branch vmid-buffer, because with it adc_dc stopped at tt, at fast_cold and in the first two mismatch samples
    * - R4
      - serious
      - adc_dc runs eight times (four corners, four mismatch samples) on all eight cores. If one run takes 10 to 30 minutes the whole of CI waits behind it.

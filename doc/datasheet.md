@@ -142,7 +142,7 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-21 at re
 | Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.40 mV | 0.40 mV, tt | extracted and model | agree | met |
 | Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt outside CI | not met (0.28 to 0.68 mV at the four corners with the buffer below) |
 
-The summing-node common mode misses its row because the d = 0 step pushes about 0.8 pC into VMID, which the present buffer can sink only through its small NMOS mirror, so VMID is still 99 mV off 70 ns into the amplify phase. A two-stage VMID buffer with a 160 um NMOS sink under a 30 uA PMOS pull-up and Miller compensation reads 0.52, 0.68, 0.28 and 0.30 mV at tt, slow_hot, slow_cold and fast_cold (mdac_cm with `signoff sim`, outside CI), with 66.5 to 70.7 degrees of loop phase margin and about 0.10 mW more. It waits on the branch vmid-buffer, because with it the whole-converter run stopped with 'timestep too small' at tt (7.58 us) and in the first and second mismatch samples (1.91 and 21.08 us).
+The summing-node common mode misses its row because the d = 0 step pushes about 0.8 pC into VMID, which the present buffer can sink only through its small NMOS mirror, so VMID is still 99 mV off 70 ns into the amplify phase. A two-stage VMID buffer with a 160 um NMOS sink under a 30 uA PMOS pull-up and Miller compensation reads 0.52, 0.68, 0.28 and 0.30 mV at tt, slow_hot, slow_cold and fast_cold (mdac_cm with `signoff sim`, outside CI), with 66.5 to 70.7 degrees of loop phase margin and about 0.10 mW more. It waits on the branch vmid-buffer, because with it the whole-converter run stopped with 'timestep too small' at tt (7.58 us), at fast_cold (53.42 us) and in the first and second mismatch samples (1.91 and 21.08 us).
 
 ### Model
 

@@ -40,7 +40,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | saturation at fast_cold stopped at 0.285 us in the supply ramp | with AVDD and DVDD ramping together, all 22 level shifters resolve at once when level_shifter_hold releases (AVDD 2.05 V, DVDD 0.75 V) | the stage benches bring DVDD up first; the power-up order itself is the whole-converter run's case |
 | Settling's final value came from the same run, 1 us later, while the reference still crept | reference pin still charging | second run with the amplify phase held 1.5 us; cycle 0 at 40 us; the post step fails if the two runs differ by more than 0.01 mV at 70 ns |
 | Comparator figure showed the 2.5 mV staircase step | ramp resolution | bisection over +/-80 mV in 11 halvings (0.08 mV), pulse-source phases |
-| d = 0 summing-node common mode 62 mV above d = +/-1 (tt) | the d = 0 DAC step draws about 0.8 pC from VMID; its 3.9 pF decoupling jumps 179 mV and 99 mV is still there at 70 ns, and VMID starts each amplify phase 71 mV high | open after three attempts at tt: a buffer four times larger still leaves 49 mV and its mirror leaves saturation, and that buffer with four times the decoupling (102 um square of cap_cmim) leaves 32.0 mV, with VMID at 0.575 V 70 ns into amplify. A fourth design, a two-stage buffer with a 160 um NMOS sink under a 30 uA PMOS pull-up, Miller compensation and 2.65 pF of decoupling, read 0.52, 0.68, 0.28 and 0.30 mV at tt, slow_hot, slow_cold and fast_cold (mdac_cm with signoff sim) with 66.5 to 70.7 degrees of loop phase margin. It is kept on the branch vmid-buffer, because with it adc_dc stopped with 'timestep too small' at tt at 7.58 us (a falling clock edge of the warm-up, trouble at the input source's branch) in the first mismatch sample at 1.91 us (the supply ramp) and in the second at 21.08 us |
+| d = 0 summing-node common mode 62 mV above d = +/-1 (tt) | the d = 0 DAC step draws about 0.8 pC from VMID; its 3.9 pF decoupling jumps 179 mV and 99 mV is still there at 70 ns, and VMID starts each amplify phase 71 mV high | open after three attempts at tt: a buffer four times larger still leaves 49 mV and its mirror leaves saturation, and that buffer with four times the decoupling (102 um square of cap_cmim) leaves 32.0 mV, with VMID at 0.575 V 70 ns into amplify. A fourth design, a two-stage buffer with a 160 um NMOS sink under a 30 uA PMOS pull-up, Miller compensation and 2.65 pF of decoupling, read 0.52, 0.68, 0.28 and 0.30 mV at tt, slow_hot, slow_cold and fast_cold (mdac_cm with signoff sim) with 66.5 to 70.7 degrees of loop phase margin. It is kept on the branch vmid-buffer, because with it adc_dc stopped with 'timestep too small' at tt at 7.58 us (a falling clock edge of the warm-up, trouble at the input source's branch) in the first mismatch sample at 1.91 us (the supply ramp), in the second at 21.08 us and at fast_cold at 53.42 us, after the over-range code 1023 and the next code 77 (slow_hot and samples 3 and 4 were stopped unfinished) |
 
 ## Crossings
 
