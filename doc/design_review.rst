@@ -71,7 +71,7 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - serious
      - adc_dc stopped with 'timestep too small' at clock edges (tt at 20 us with reltol 1e-3, 3.667 us without any XSPICE device) and in the fast_cold supply ramp, where all 22 shifter latches resolved together.
      - reltol 1e-4 (the configuration's own) kept. Every shifter is held open by a shared DVDD monitor (level_shifter_hold) while DVDD is low. The bench's 100 nF pin capacitors carry a 20 mOhm series resistance. The maximum step is 5 ns: with 20 ns the runs stopped at clock edges (tt at 4.833 us without the series resistance, then tt at 19.83 us and slow_hot at 23.17 us in the calibration, fast_cold at 1.20 us in the ramp), and with 5 ns slow_hot and fast_cold ran to their end.
-     - adc_dc at every corner and sample: all ran through in the clean-clone CI run except fast_cold, which stops at 23.33 us with trapezoidal integration (listed in signoff/pending). Its rerun with the stage nodes, phases and controls saved showed both calibration conversions within 1.0 mV of the ideal chain and the stop on the rising clock edge that starts the idle search, with no control moving. With the bench input ramped with the supplies (the operating point then converges directly), fast_cold converts (0.6 LSB in the clean-clone run at 4b079e9), and the third mismatch sample stops at 49.0 us instead (listed)
+     - adc_dc at every corner and sample: all ran through in the clean-clone CI run except fast_cold, which stops at 23.33 us with trapezoidal integration (listed in signoff/pending). Its rerun with the stage nodes, phases and controls saved showed both calibration conversions within 1.0 mV of the ideal chain and the stop on the rising clock edge that starts the idle search, with no control moving. With the bench input ramped with the supplies (the operating point then converges directly), fast_cold converts (0.6 LSB in the clean-clone run at 4b079e9), and the third mismatch sample stops at 49.0 us instead (listed), so the stop moved and its cause is not found
    * - R11
      - serious
      - A third of adc_dc's time points fell in idle cycles, and about 780 of the 1,000 devices sat in the clock generator and the 22 level shifters.

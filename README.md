@@ -43,7 +43,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-21 at revision 4
 | ENOB at 1 MS/s (stretch) | at least 9 bits | 9.96 | 9.79 | 9.91 | 9.96 | model |
 | Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV; a two-stage VMID buffer kept on the branch vmid-buffer reads 0.52 mV | 0.68 mV with that buffer | 0.28 mV with that buffer | 0.30 mV with that buffer | mdac_cm (signoff sim, outside CI), extracted core |
 
-The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. The input of adc_dc now ramps with the supplies, so its operating point converges directly at every run but slow_cold, and with it the fast_cold run converts. The model's step deck runs with reltol 1e-5, which took the 1 MS/s ENOB at tt from 9.88 to 9.96 bits and the SNDR at slow_hot from 59.75 to 59.83 dB against the run at dab4867. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the third mismatch sample of adc_dc, the summing-node common mode, and the operating points that converge only through ngspice's transient fallback.
+The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. The input of adc_dc now ramps with the supplies, so its operating point converges directly at every run but slow_cold. The fast_cold run converts in this run, but the third mismatch sample stops instead: the ramp moved the numerical stop to another run and did not remove its cause. The model's step deck runs with reltol 1e-5, which took the 1 MS/s ENOB at tt from 9.88 to 9.96 bits and the SNDR at slow_hot from 59.75 to 59.83 dB against the run at dab4867. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the third mismatch sample of adc_dc, the summing-node common mode, and the operating points that converge only through ngspice's transient fallback.
 
 ## Ports
 

@@ -97,7 +97,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | One adc_dc run took 72 minutes of CPU at tt | 86 % of it is device evaluation of about 1,030 PSP transistors (matrix load 478 s of 557 s in a 6 us window), a warm-up cycle takes about 640 time points, mostly within 7 ns of each clock edge, and 27 % of the time points are rejected by the truncation-error test | trapezoidal integration with abstol 1e-10 and vntol 1e-5 in adc_dc: 52 minutes at tt with the same codes, radix and decisions (R11). Tried on the 6 us window, in transient iterations against 58,281: abstol and vntol 43,686, trtol 10 53,469, trap 35,034, trap with abstol 33,368, itl4 = 25 no change |
 | adc_dc with a 20 ns maximum step, so that the idle cycles coast (R11), stopped with 'timestep too small' at tt (19.83 us), slow_cold (1.54 us), the first mismatch sample (4.0 us) and fast_cold (0.71 us) | the trapezoidal rule needs the short step. The tt and sample stops fall on rising clock edges and the others in the supply ramp, and ngspice records no trouble node. A rerun of the sample with every node saved passed 4.0 us, so the stop moves with the smallest change to the run | the 5 ns maximum step stays. In a 0.72 us run of the fast_cold ramp, 10 ns and gear passed and 40 ns stopped at 0.90 us. A 200 ohm, 0.5 pF clock source instead of 50 ohm moved the sample's stop to 3.67 us, so the pin's time constant is not the cause |
 | The fast_cold stop of adc_dc at 23.33 us, traced with the stage nodes, phases and controls saved | both calibration conversions ran with every residue within 1.0 mV of the ideal chain for the decisions taken, and the stop falls on the rising clock edge that ends the calibration tail and starts the idle search, with the clock input at 0.52 V, every phase settled and no control moving | open. Nothing in the stage or the sequence is wrong up to the stop, so the row stays pending with this trace |
-| adc_dc stopped at fast_cold at 20.67 us with trapezoidal integration (CI run at dab4867), and every solver variant moved the stop | each stop falls at the midpoint of a rising clock edge; the operating point also failed, because the input pins were driven at full common mode while the supplies were still at zero, which forward-biased the input switches' junctions and left the transient fallback to find the start | the input now ramps with the supplies, and the operating point converges directly at every run but slow_cold. With it the fast_cold run ran through: codes 77, 410, 665 and 973, 0.6 LSB (signoff sim, outside CI). Tried on the earlier deck at fast_cold: damped trapezoidal integration (xmu 0.45) stopped at 4.42 us and xmu 0.49 at 48.17 us, 2 ns clock edges at 3.67 us, gmin 1e-11 at 54.08 us, abstol 1e-11 ran through with the same codes, and the run without the readout's B-sources stopped at 20.67 us as before. With a 20 ns maximum step, xmu 0.45 stopped at tt at 20.0 us, slow_cold 19.83 us and fast_cold 1.20 us, and at tt without the B-sources at 19.83 us. xmu 0.45 at tt with 5 ns gave the same codes and radix as CI |
+| adc_dc stopped at fast_cold at 20.67 us with trapezoidal integration (CI run at dab4867), and every solver variant moved the stop | each stop falls at the midpoint of a rising clock edge; the operating point also failed, because the input pins were driven at full common mode while the supplies were still at zero, which forward-biased the input switches' junctions and left the transient fallback to find the start | the input now ramps with the supplies, and the operating point converges directly at every run but slow_cold. With it the fast_cold run ran through (codes 77, 410, 665 and 973, 0.6 LSB, signoff sim, outside CI), but the ramp only moved the stop, which the CI run then met in the third mismatch sample (row below). The cause of the stops is still open. Tried on the earlier deck at fast_cold: damped trapezoidal integration (xmu 0.45) stopped at 4.42 us and xmu 0.49 at 48.17 us, 2 ns clock edges at 3.67 us, gmin 1e-11 at 54.08 us, abstol 1e-11 ran through with the same codes, and the run without the readout's B-sources stopped at 20.67 us as before. With a 20 ns maximum step, xmu 0.45 stopped at tt at 20.0 us, slow_cold 19.83 us and fast_cold 1.20 us, and at tt without the B-sources at 19.83 us. xmu 0.45 at tt with 5 ns gave the same codes and radix as CI |
 | In the clean-clone run at 4b079e9, with the input ramped, every corner converted (fast_cold 0.6 LSB) but the third mismatch sample stopped with 'timestep too small' at 49.0 us, in the first conversion after calibration | the same numerical stop as before, on another run: the third sample had coded within 0.6 LSB before the input ramp | open. dc_code_error_mismatch is listed in signoff/pending with samples 1, 2 and 4 (0.4, 0.4 and 0.8 LSB) |
 | comparator printed power_uw 370 uW with gear and 395 uW with the trapezoidal rule at tt, with the same trip points | the mean of i(vavdd) was taken over the time points, which crowd at the edges, not over time | a time-weighted average (meas avg): 26.3 uW at tt; no row reads power_uw |
 | startup counts its 1.33 us at slow_hot from the end of the supply and bias ramp, while the reference pin is still charging (25 ohm into 100 nF, within 1 mV of 1 V only 16.8 us after the ramp) | the output common mode follows the reference and creeps about 5 mV after the count ends (1.2904 V at cycle 15, 1.2954 V at cycle 123) | open: the creep takes half of the 10 mV band, and the count starts where the row puts it, at the supplies and bias |
