@@ -5,7 +5,7 @@ all: logic
 # model, logic bench and flow rules
 include $(wildcard mk/*.mk)
 
-.PHONY: all logic test test-logic adc signoff check layout png crossings
+.PHONY: all logic test test-logic adc signoff check layout png crossings stress
 
 logic: build/adc_logic.so
 
@@ -41,6 +41,10 @@ signoff: logic layout
 check: logic test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# outside ci: eight whole-converter runs with the input levels and the first clock edge moved
+stress: logic layout
+	signoff run stress/stress.toml --only spec
 
 # outside ci: block benches at the crossings of the supply, temperature and process ranges
 crossings: logic layout

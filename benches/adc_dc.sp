@@ -6,10 +6,25 @@ whole converter from power-up: calibration, radix search and four dc conversions
 .param tramp=2u
 .param tclock=2.5u
 .param trst=3.05u
+
+* stress runs
+.param input_offset=0
+.param clock_delay=0
+
 * cycle 0 of the first conversion after calibration is the logic's clock edge 265 after reset
 * (edge 4 of the clock); the input steps assume it and the run checks it
-.param tfirst={tclock + (4 + 265)*tclk}
+.param tfirst={tclock + clock_delay + (4 + 265)*tclk}
 .param tconv={12*tclk}
+
+* The over-range conversion runs at the typical supply only, where its row is judged. Every other
+* run starts with the first of the four dc inputs and saves a conversion.
+.param overrange={abs(vdd - 3.3) < 0.01 ? 1 : 0}
+.param conversions={4 + overrange}
+.param level0={(overrange > 0.5 ? 1.05 : -0.85) + input_offset}
+.param level1={(overrange > 0.5 ? -0.85 : -0.2) + input_offset}
+.param level2={(overrange > 0.5 ? -0.2 : 0.3) + input_offset}
+.param level3={(overrange > 0.5 ? 0.3 : 0.9) + input_offset}
+.param level4={0.9 + input_offset}
 
 * supplies and reference ramped together from zero
 vsupply supply 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
@@ -29,24 +44,26 @@ resr_vrefp vrefp_esr 0 20m
 vavref vrefp_pin vrefp 0
 
 * bias current
-ibias supply ibias pwl(0 0 0.1u 0 {0.1u+tramp} 10u)
-rbias supply ibias 10meg
+* bias current from the avdd pin network, so that the analog power counts it
+ibias avdd ibias pwl(0 0 0.1u 0 {0.1u+tramp} 10u)
+rbias avdd ibias 10meg
 
 * clock and reset
-vclock clock 0 pulse(0 {dvdd} {tclock} 1n 1n {tclk/2-1n} {tclk})
+vclock clock 0 pulse(0 {dvdd} {tclock + clock_delay} 1n 1n {tclk/2-1n} {tclk})
 rclock clock clk 50
 vreset reset 0 pwl(0 0 {trst} 0 {trst+1n} {dvdd})
 rreset reset rst_n 50
 
-* differential input: over range, then the four dc inputs, each from the middle of the conversion before
+* differential input: the four dc inputs, after the over-range one where it runs, each from the middle
+* of the conversion before
 * the input ramps with the supplies. Driven into an unpowered converter, it forward-biased the input
 * switches' junctions, and the operating point then converged only through the transient fallback.
 .param tstep1={tfirst + 0.5*tconv}
 vcommon common 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd/2})
-vdiff diffin 0 pwl(0 0 0.1u 0 {0.1u+tramp} 1.05 {tstep1} 1.05 {tstep1+1n} -0.85
-+ {tstep1+tconv} -0.85 {tstep1+tconv+1n} -0.2
-+ {tstep1+2*tconv} -0.2 {tstep1+2*tconv+1n} 0.3
-+ {tstep1+3*tconv} 0.3 {tstep1+3*tconv+1n} 0.9)
+vdiff diffin 0 pwl(0 0 0.1u 0 {0.1u+tramp} {level0} {tstep1} {level0} {tstep1+1n} {level1}
++ {tstep1+tconv} {level1} {tstep1+tconv+1n} {level2}
++ {tstep1+2*tconv} {level2} {tstep1+2*tconv+1n} {level3}
++ {tstep1+3*tconv} {level3} {tstep1+3*tconv+1n} {level4})
 einp inp_source common diffin 0 0.5
 einn inn_source common diffin 0 -0.5
 rinp inp_source inp 100
@@ -75,12 +92,16 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 .csparam tclk={tclk}
 .csparam supply_volts={vdd}
 .csparam threshold={dvdd/2}
+.csparam overrange={overrange}
+.csparam conversions={conversions}
+.csparam trst={trst}
 
-* Trapezoidal integration gave the same codes, radix and decisions as gear at tt in 27 % less cpu (with
-* abstol 1e-10 and vntol 1e-5, which stopped at fast_cold at 4.08 us, so the default tolerances are kept).
-.options klu method=trap
+* Gear, the configuration's own method, at its tolerances. The trapezoidal rule took a third fewer
+* points but stopped with 'timestep too small' at clock corners in half of the runs, because it does
+* not damp the femtosecond modes of the cap_cmim series resistors.
+.options klu
 * the last code arrives one cycle into the next conversion
-.tran 1n {tfirst + 5.2*tconv} 0 5n
+.tran 1n {tfirst + (conversions + 0.2)*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) v(xadc.cal) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
 .save v(xadc.xanalog.outp) v(xadc.xanalog.outn) v(xadc.hi) v(xadc.lo) v(xadc.force) v(xadc.force_hi)
 
@@ -99,7 +120,7 @@ echo "result_threshold $&threshold"
 
 * each conversion's code arrives with the first valid after the next conversion has sampled
 let n = 0
-while n < 5
+while n < conversions
   let tfrom = tstart + (n + 1)*tconv
   let tsample = tstart + n*tconv + 100n
   meas tran tvalid when v(valid)=$&threshold rise=1 td=$&tfrom
@@ -116,10 +137,10 @@ end
 meas tran x find v(radix) at=$&tread
 echo "result_radix $&x"
 
-* residues and decisions of every cycle: two calibration conversions, then the five above
+* residues and decisions of every cycle: two calibration conversions, then the ones above
 meas tran tcalibrate when v(xadc.cal)=$&threshold rise=1
 let n = 0
-while n < 7
+while n < conversions + 2
   if n < 2
     let tbegin = tcalibrate + n*tconv
   else
@@ -148,13 +169,40 @@ while n < 7
   let n = n + 1
 end
 
-* analog power over the four conversions, from avdd and the reference
-let tp0 = tstart + tconv
-let tp1 = tstart + 5*tconv
+* analog power over the four dc conversions, from avdd and the reference
+let tp0 = tstart + overrange*tconv
+let tp1 = tstart + conversions*tconv
 meas tran iavdd avg i(vavdd) from=$&tp0 to=$&tp1
 meas tran avdd_volts avg v(avdd) from=$&tp0 to=$&tp1
 meas tran iref avg i(vavref) from=$&tp0 to=$&tp1
 meas tran vrefp_volts avg v(vrefp) from=$&tp0 to=$&tp1
 echo "result_supply $&iavdd $&avdd_volts $&iref $&vrefp_volts"
+
+* time points and collapsed steps, from the run's own time vector
+let points = length(time)
+let steps = time[1,points-1] - time[0,points-2]
+let collapsed = steps lt 1e-13
+let collapses = mean(collapsed)*length(collapsed)
+echo "result_points $&points $&collapses"
+
+* points in each stretch: supply ramp, clocked warm-up, idle wait, calibration, search, conversions
+meas tran twarm when v(xadc.samp_in)=$&threshold fall=1
+let tsearch_from = tcalibrate + 23*tclk
+meas tran tsearch_begin when v(xadc.samp_in)=$&threshold fall=1 td=$&tsearch_from
+let bounds = vector(7)
+let bounds[0] = 0
+let bounds[1] = trst
+let bounds[2] = twarm
+let bounds[3] = tcalibrate
+let bounds[4] = tsearch_begin
+let bounds[5] = tstart
+let bounds[6] = time[points-1] + 1n
+let stretch = 0
+while stretch < 6
+  let inside = (time ge bounds[stretch])*(time lt bounds[stretch+1])
+  let count = mean(inside)*length(inside)
+  echo "result_stretch $&stretch $&count"
+  let stretch = stretch + 1
+end
 .endc
 .end

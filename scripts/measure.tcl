@@ -137,7 +137,36 @@ proc measure::stage_chain {inputs cycles vref threshold} {
     return [list stage_error_mv $worst decision_errors $decision_errors first_residues $first table $table]
 }
 
-# figures of the whole-converter run: the first conversion is over range, the next four are judged
+# points of a run and of each stretch: ramp, warm-up, wait, calibration, search, conversions
+proc measure::points {log} {
+    set points [measure::records $log result_points]
+    if {[llength $points] != 1 || [llength [lindex $points 0]] != 2} {
+        error "no point record"
+    }
+    lassign [lindex $points 0] total collapses
+    set total [expr {round([measure::number $total])}]
+    set figures [list time_points $total steps_below_100fs [expr {round([measure::number $collapses])}]]
+    set names {ramp warmup wait calibration search conversions}
+    set stretches [measure::records $log result_stretch]
+    if {[llength $stretches] != [llength $names]} {
+        error "expected [llength $names] stretch records, found [llength $stretches]"
+    }
+    set sum 0
+    foreach record $stretches name $names index {0 1 2 3 4 5} {
+        if {[llength $record] != 2 || [lindex $record 0] != $index} {
+            error "garbled stretch record: $record"
+        }
+        set count [expr {round([measure::number [lindex $record 1]])}]
+        lappend figures points_$name $count
+        incr sum $count
+    }
+    if {$sum != $total} {
+        error "the stretches hold $sum points, the run $total"
+    }
+    return $figures
+}
+
+# figures of the whole-converter run: an over-range conversion where the run has one, then the four judged
 proc measure::adc_dc {log} {
     if {[regexp -line {^error: (.*)$} $log -> reason]} {
         error "run reports: $reason"
@@ -150,9 +179,6 @@ proc measure::adc_dc {log} {
         error "the first conversion starts [lindex $schedule 0 0] ns away from the input steps"
     }
     set conversions [measure::records $log result_conversion]
-    if {[llength $conversions] != 5} {
-        error "expected 5 conversion records, found [llength $conversions]"
-    }
     set calibrated {}
     set uncalibrated {}
     set figures {}
@@ -163,13 +189,20 @@ proc measure::adc_dc {log} {
         lassign $record index vin code uncal
         set code [expr {round([measure::number $code])}]
         set uncal [expr {round([measure::number $uncal])}]
-        if {$index == 0} {
+        if {abs([measure::number $vin]) > 1.0} {
+            if {$index != 0} {
+                error "over-range input in conversion $index"
+            }
             lappend figures overrange_code $code
             continue
         }
-        lappend figures code_$index $code code_uncal_$index $uncal
+        set judged [expr {[llength $calibrated] + 1}]
+        lappend figures code_$judged $code code_uncal_$judged $uncal
         lappend calibrated [list $vin $code]
         lappend uncalibrated [list $vin $uncal]
+    }
+    if {[llength $calibrated] != 4} {
+        error "expected 4 conversions within full scale, found [llength $calibrated]"
     }
     lappend figures code_error_lsb [measure::code_error $calibrated]
     lappend figures offset_lsb [measure::offset $calibrated]
@@ -185,7 +218,9 @@ proc measure::adc_dc {log} {
     }
     lappend figures analog_power_mw [measure::power_mw {*}[lindex $supply 0]]
 
-    # stage residues: conversions 0 and 1 calibrate with the input shorted, 2 to 6 are the ones above
+    lappend figures {*}[measure::points $log]
+
+    # stage residues: conversions 0 and 1 calibrate with the input shorted, the rest are the ones above
     set inputs {}
     foreach record [measure::records $log result_input] {
         if {[llength $record] != 2} {
@@ -193,8 +228,9 @@ proc measure::adc_dc {log} {
         }
         lappend inputs {*}$record
     }
-    if {[llength $inputs] != 14} {
-        error "expected 7 input records, found [expr {[llength $inputs] / 2}]"
+    set expected [expr {2 + [llength $conversions]}]
+    if {[llength $inputs] != 2 * $expected} {
+        error "expected $expected input records, found [expr {[llength $inputs] / 2}]"
     }
     set cycles {}
     foreach record [measure::records $log result_cycle] {

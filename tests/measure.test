@@ -193,7 +193,7 @@ test adc-dc-3 {missing supply record fails} -body {
 
 test adc-dc-4 {missing conversion fails} -body {
     measure::adc_dc [case_log adc_dc_short.log]
-} -returnCodes error -result {expected 5 conversion records, found 4}
+} -returnCodes error -result {expected 4 conversions within full scale, found 3}
 
 test adc-dc-5 {a schedule a cycle off fails} -body {
     measure::adc_dc [case_log adc_dc_late.log]
@@ -202,6 +202,65 @@ test adc-dc-5 {a schedule a cycle off fails} -body {
 test adc-dc-6 {an error line in the run fails} -body {
     measure::adc_dc "error: no valid after conversion 2\n[case_log adc_dc_run.log]"
 } -returnCodes error -result {run reports: no valid after conversion 2}
+
+# the known run without its over-range conversion, as at every supply but the typical one
+proc run_without_overrange {} {
+    set log [run_with_cycles]
+    regsub -line {^result_conversion 0 .*\n} $log {} log
+    foreach from {1 2 3 4} {
+        regsub -line "^result_conversion $from " $log "result_conversion [expr {$from - 1}] " log
+    }
+    regsub -line {^result_input 6 .*\n} $log {} log
+    regsub -all -line {^result_cycle 6 .*\n} $log {} log
+    foreach from {3 4 5 6} to {2 3 4 5} {
+        regsub -line "^result_input $from " $log "result_input $to " log
+        regsub -all -line "^result_cycle $from " $log "result_cycle $to " log
+    }
+    return $log
+}
+
+test adc-dc-10 {a run without the over-range conversion} -body {
+    set figures [measure::adc_dc [run_without_overrange]]
+    list [dict exists $figures overrange_code] [dict get $figures code_1] [dict get $figures code_4] \
+        [format %.1f [dict get $figures code_error_lsb]] [format %.3f [dict get $figures stage_error_mv]]
+} -result {0 77 973 0.6 0.000}
+
+test adc-dc-11 {an over-range input after the first conversion fails} -body {
+    set log [run_with_cycles]
+    regsub -line {^result_conversion 2 -0.2 } $log {result_conversion 2 -1.2 } log
+    measure::adc_dc $log
+} -returnCodes error -result {over-range input in conversion 2}
+
+test adc-dc-12 {time points, collapses and stretches in order} -body {
+    set figures [measure::adc_dc [run_with_cycles]]
+    list [dict get $figures time_points] [dict get $figures steps_below_100fs] \
+        [dict get $figures points_ramp] [dict get $figures points_warmup] [dict get $figures points_search] \
+        [dict get $figures points_conversions]
+} -result {76000 3 1100 7500 2000 41900}
+
+test adc-dc-13 {a missing point record fails} -body {
+    set log [run_with_cycles]
+    regsub -line {^result_points .*$} $log {} log
+    measure::adc_dc $log
+} -returnCodes error -result {no point record}
+
+test adc-dc-14 {stretches that do not add up to the run fail} -body {
+    set log [run_with_cycles]
+    regsub -line {^result_stretch 4 2000$} $log {result_stretch 4 4000} log
+    measure::adc_dc $log
+} -returnCodes error -result {the stretches hold 78000 points, the run 76000}
+
+test adc-dc-15 {a missing stretch fails} -body {
+    set log [run_with_cycles]
+    regsub -line {^result_stretch 2 .*$} $log {} log
+    measure::adc_dc $log
+} -returnCodes error -result {expected 6 stretch records, found 5}
+
+test adc-dc-16 {stretches out of order fail} -body {
+    set log [run_with_cycles]
+    regsub -line {^result_stretch 2 } $log {result_stretch 3 } log
+    measure::adc_dc $log
+} -returnCodes error -result {garbled stretch record: 3 6800}
 
 test settle-2 {figures of a known run} -body {
     set figures [measure::settle [case_log settle_run.log]]
