@@ -11,9 +11,9 @@ whole converter from power-up: calibration, radix search and four dc conversions
 .param input_offset=0
 .param clock_delay=0
 
-* cycle 0 of the first conversion after calibration is the logic's clock edge 265 after reset
+* cycle 0 of the first conversion after calibration is the logic's clock edge 159 after reset
 * (edge 4 of the clock); the input steps assume it and the run checks it
-.param tfirst={tclock + clock_delay + (4 + 265)*tclk}
+.param tfirst={tclock + clock_delay + (4 + 159)*tclk}
 .param tconv={12*tclk}
 
 * The over-range conversion runs at the typical supply only, where its row is judged. Every other

@@ -9,7 +9,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # comparator decisions arrive in phase 1 and are taken at the falling edge
-set_input_delay $io_delay -clock clk [get_ports {rst_n hi lo}]
+set_input_delay $io_delay -clock clk [get_ports {hi lo}]
+
+# rst_n is asynchronous and reaches only the two synchroniser flops. The
+# other flops reset from the synchroniser's output, which is timed as usual.
+set_false_path -from [get_ports rst_n]
 
 # The phase-2 controls go into latches that close at the end of phase 1, so
 # they must settle before the falling edge. rst_a and rst_b leave on the

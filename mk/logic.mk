@@ -6,6 +6,6 @@ logic-bench:
 logic-reset:
 	tclsh scripts/logic_reset.tcl
 
-# place and route of the logic in the kit's OpenROAD flow, about 13 minutes on two cores
+# place and route of the logic in the kit's OpenROAD flow, about 17 minutes on two cores
 flow:
 	tclsh scripts/flow.tcl

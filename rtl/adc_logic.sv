@@ -23,8 +23,13 @@ module adc_logic (
   localparam int WIDTH = 24;
 
   localparam int WAIT_CYCLES = 96;
-  localparam int WARM_CYCLES = 16;
+  localparam int WARM_CYCLES = 12;
   localparam int EVALUATIONS = 12;
+
+  // horner steps of one evaluation, chained in the search
+  localparam int STEPS = 11;
+  localparam int STAGES = 4;
+  localparam int SEARCH_CYCLES = (STEPS + STAGES - 1) / STAGES;
 
   // radix limits and drawn radix 16/31, as 18-bit fractions
   localparam logic [17:0] RADIX_LOW = 18'd125829;
@@ -40,6 +45,16 @@ module adc_logic (
     SEARCH,
     CONVERT
   } mode_t;
+
+  // reset release synchroniser
+  logic [1:0] reset_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_sync_n = reset_sync[1];
 
   mode_t      mode, mode_next;
   logic [3:0] cycle, cycle_next;
@@ -75,14 +90,16 @@ module adc_logic (
         mode_next = SEARCH;
         cycle_next = 4'd0;
       end
-      SEARCH:
-        if (cycle == 4'd11) begin
+      SEARCH: begin
+        cycle_next = (cycle == 4'(SEARCH_CYCLES - 1)) ? 4'd0 : cycle + 4'd1;
+        if (cycle == 4'(SEARCH_CYCLES - 1)) begin
           count_next = count + 7'd1;
           if (count == 7'(EVALUATIONS - 1)) begin
             mode_next = CONVERT;
             count_next = 7'd0;
           end
         end
+      end
       CONVERT: ;
       default: mode_next = RESET;
     endcase
@@ -96,8 +113,8 @@ module adc_logic (
   assign clocked_next = converting_next || mode_next == CAL_TAIL || (mode_next == WARMUP && count_next < 7'(WARM_CYCLES));
   assign amplifying_next = converting_next && cycle_next != 4'd0;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       mode <= RESET;
       cycle <= 4'd0;
       count <= 7'd0;
@@ -128,8 +145,8 @@ module adc_logic (
   // the datapath are half-cycle paths, so time them against half the period.
   logic decision_hi, decision_lo;
 
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       rst_a <= 1'b1;
       rst_b <= 1'b1;
       decision_hi <= 1'b0;
@@ -178,46 +195,57 @@ module adc_logic (
     end
   end
 
-  // shared multiplier, product scaled back to 18 fraction bits
-  // The search evaluates f(x) + 2 in Horner form and takes Dd12 straight from
-  // its register in cycle 0. Conversions start the weight at 1 - x, so the sum
+  // multiply and truncate to 18 fraction bits
+  function automatic logic signed [WIDTH-1:0] scale(logic signed [WIDTH-1:0] value, logic [17:0] factor);
+    logic signed [WIDTH+FRAC:0] full;
+    full = value * $signed({1'b0, factor});
+    return WIDTH'(full >>> FRAC);
+  endfunction
+
+  // The search evaluates f(x) + 2 in Horner form, STAGES multiply-adds a cycle,
+  // and starts each evaluation from Dd12 in its register. The first stage also
+  // updates the conversion weight, which starts at 1 - x, so the code sum
   // carries the (1 - x) scale and needs no final multiply.
-  logic signed [WIDTH-1:0] horner, weight, multiplicand, product;
+  logic signed [WIDTH-1:0] horner, weight, product;
+  logic signed [WIDTH-1:0] chain [0:STAGES];
   logic [17:0] radix_low, radix_high, radix_mid;
   logic signed [2:0] difference [2:12];
-  logic signed [WIDTH+FRAC:0] product_full;
 
   assign radix_mid = 18'((19'(radix_low) + 19'(radix_high)) >> 1);
 
   always_comb begin
-    multiplicand = weight;
-    if (mode == SEARCH)
-      multiplicand = (cycle == 4'd0) ? WIDTH'(difference[12]) <<< FRAC : horner;
-    product_full = multiplicand * $signed({1'b0, mode == SEARCH ? radix_mid : radix});
-    product = WIDTH'(product_full >>> FRAC);
+    int step;
+
+    chain[0] = (cycle == 4'd0) ? WIDTH'(difference[12]) <<< FRAC : horner;
+    for (int stage = 0; stage < STAGES; stage++) begin
+      if (stage == 0) begin
+        product = (mode == SEARCH) ? scale(chain[0], radix_mid) : scale(weight, radix);
+        chain[1] = product;
+      end else begin
+        chain[stage + 1] = scale(chain[stage], radix_mid);
+      end
+      step = STAGES * int'(cycle) + stage;
+      if (step < STEPS - 1) chain[stage + 1] = chain[stage + 1] + (WIDTH'(difference[STEPS - step]) <<< FRAC);
+    end
   end
 
-  // Dd record and bisection
-  logic signed [WIDTH-1:0] horner_next;
+  // bisection on the last step
+  logic signed [WIDTH-1:0] horner_final;
   logic [17:0] search_low, search_high;
-  logic [3:0] horner_index;
 
-  assign horner_index = (cycle < 4'd10) ? 4'd11 - cycle : 4'd2;
+  assign horner_final = chain[(STEPS - 1) % STAGES + 1];
 
-  always_comb begin
-    horner_next = product;
-    if (cycle < 4'd10) horner_next = product + (WIDTH'(difference[horner_index]) <<< FRAC);
-    if (horner > (WIDTH'(2) <<< FRAC)) begin
+  always_comb
+    if (horner_final > (WIDTH'(2) <<< FRAC)) begin
       search_low = radix_low;
       search_high = radix_mid;
     end else begin
       search_low = radix_mid;
       search_high = radix_high;
     end
-  end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       for (int i = 2; i <= 12; i++) difference[i] <= 3'sd0;
       horner <= '0;
       radix_low <= RADIX_LOW;
@@ -233,9 +261,9 @@ module adc_logic (
         radix_high <= RADIX_HIGH;
       end
 
-      if (mode == SEARCH && cycle <= 4'd10) horner <= horner_next;
+      if (mode == SEARCH && cycle < 4'(SEARCH_CYCLES - 1)) horner <= chain[STAGES];
 
-      if (mode == SEARCH && cycle == 4'd11) begin
+      if (mode == SEARCH && cycle == 4'(SEARCH_CYCLES - 1)) begin
         radix_low <= search_low;
         radix_high <= search_high;
         if (count == 7'(EVALUATIONS - 1)) begin
@@ -287,8 +315,8 @@ module adc_logic (
   assign sum_final = add_term(sum, weighted, weight[17:0]);
   assign sum_uncal_final = add_term(sum_uncal, weighted, drawn_weight(k));
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       pending <= 1'b0;
       pending_mode <= RESET;
       parity <= 1'b0;

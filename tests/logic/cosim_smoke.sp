@@ -49,8 +49,8 @@ crstb rst_b 0 5f
 
 * control edges in the first calibration conversion
 .meas tran amp_a_time trig v(amp_a) val={dvdd/2} rise=1 targ v(amp_a) val={dvdd/2} fall=1
-.meas tran rst_b_time trig v(clk) val={dvdd/2} fall=1 td=16.3u targ v(rst_b) val={dvdd/2} fall=1 td=16.3u
-.meas tran amp_a_rise_time trig v(clk) val={dvdd/2} rise=1 td=16.5u targ v(amp_a) val={dvdd/2} rise=1 td=16.5u
+.meas tran rst_b_time trig v(clk) val={dvdd/2} fall=1 td=16.633u targ v(rst_b) val={dvdd/2} fall=1 td=16.633u
+.meas tran amp_a_rise_time trig v(clk) val={dvdd/2} rise=1 td=16.833u targ v(amp_a) val={dvdd/2} rise=1 td=16.833u
 .meas tran edge_time trig v(amp_a) val={0.1*dvdd} rise=1 targ v(amp_a) val={0.9*dvdd} rise=1
 .meas tran amp_a_width_ns param='amp_a_time*1e9'
 .meas tran rst_b_after_clk_fall_ns param='rst_b_time*1e9'

@@ -204,10 +204,12 @@ module tb_adc_logic;
   endtask
 
   // control sequence from reset, cycle m starting at the m-th rising edge
-  localparam int WARM = 16;
-  localparam int CAL_START = 96;
+  localparam int SYNC = 2;
+  localparam int WARM = SYNC + 12;
+  localparam int CAL_START = SYNC + 96;
   localparam int TAIL = CAL_START + 24;
-  localparam int CONVERT_START = TAIL + 1 + 12 * 12;
+  localparam int SEARCH_START = TAIL + 1;
+  localparam int CONVERT_START = SEARCH_START + 12 * 3;
 
   function automatic logic [8:0] expected_controls(int m);
     int c;
@@ -215,7 +217,7 @@ module tb_adc_logic;
 
     {run_e, samp_e, cal_e, amp_a_e, amp_b_e, force_e, force_hi_e} = '0;
     {rst_a_e, rst_b_e} = 2'b11;
-    if (m < WARM) begin
+    if (m >= SYNC && m < WARM) begin
       run_e = 1'b1;
       samp_e = 1'b1;
     end
@@ -239,7 +241,8 @@ module tb_adc_logic;
     return {run_e, samp_e, cal_e, amp_a_e, amp_b_e, force_e, force_hi_e, rst_a_e, rst_b_e};
   endfunction
 
-  task automatic check_sequence();
+  // reset released at a fraction of the period after a rising edge
+  task automatic check_sequence(input real phase);
     int mismatches = 0;
     int first_bad = -1;
     logic [8:0] expected, next;
@@ -249,8 +252,8 @@ module tb_adc_logic;
 
     @(negedge clk);
     rst_n = 1'b0;
-    #1;
-    @(negedge clk);
+    @(posedge clk);
+    #(phase * PERIOD);
     rst_n = 1'b1;
     for (int m = 0; m < CONVERT_START + 30; m++) begin
       @(posedge clk);
@@ -274,8 +277,147 @@ module tb_adc_logic;
     end
     if (mismatches == 0) detail = $sformatf("controls right in %0d cycles from reset", CONVERT_START + 30);
     else detail = $sformatf("%0d control mismatches, first in cycle %0d", mismatches, first_bad);
-    check("sequence", mismatches == 0, detail);
-    check("cal_done", done_ok, $sformatf("cal_done rises at cycle %0d and stays", CONVERT_START));
+    check($sformatf("sequence, release at %.1f period", phase), mismatches == 0, detail);
+    check($sformatf("cal_done, release at %.1f period", phase), done_ok,
+          $sformatf("cal_done rises at cycle %0d and stays", CONVERT_START));
+  endtask
+
+  // rst_n asserts without a clock edge, whatever the synchroniser holds
+  task automatic check_async_reset();
+    bit idle;
+
+    wait (cal_done && samp_in);
+    repeat (3) @(posedge clk);
+    #(PERIOD / 4.0);
+    rst_n = 1'b0;
+    #1;
+    idle = !run && !samp_in && !amp_a && !amp_b && !force_d1 && rst_a && rst_b && !valid && !cal_done
+           && radix == 18'd135300;
+    check("asynchronous reset", idle, idle ? "every control idle 1 ns after rst_n falls" : "an output waited for a clock edge");
+    #(PERIOD * 3.0);
+    rst_n = 1'b1;
+    repeat (SYNC) begin
+      @(posedge clk);
+      #1;
+      idle = idle && !run;
+    end
+    @(posedge clk);
+    #1;
+    check("reset release", idle && run, $sformatf("run rises at the third rising edge after release: %0d", idle && run));
+  endtask
+
+  // the serial search that the chained one replaces, one multiply a step
+  localparam logic [17:0] RADIX_LOW = 18'd125829;
+  localparam logic [17:0] RADIX_HIGH = 18'd146801;
+
+  function automatic longint scale_serial(input longint value, input longint factor);
+    longint full;
+    full = (value * factor) >>> 18;
+    // registers of 24 bits
+    return (full << 40) >>> 40;
+  endfunction
+
+  int record [2:12];
+
+  task automatic serial_search(output logic [17:0] low, output logic [17:0] high, output logic [17:0] x);
+    longint horner, mid;
+
+    low = RADIX_LOW;
+    high = RADIX_HIGH;
+    for (int evaluation = 0; evaluation < 12; evaluation++) begin
+      mid = (longint'(low) + longint'(high)) >> 1;
+      horner = longint'(record[12]) << 18;
+      for (int k = 11; k >= 1; k--) begin
+        horner = scale_serial(horner, mid);
+        if (k >= 2) horner = horner + (longint'(record[k]) << 18);
+      end
+      if (horner > (longint'(2) << 18)) high = 18'(mid);
+      else low = 18'(mid);
+    end
+    x = 18'((19'(low) + 19'(high)) >> 1);
+  endtask
+
+  // Dd record of the ideal chain with the first decision forced low and high
+  task automatic ideal_record(input real stage_gain, input real offset);
+    int decisions [0:1][1:12];
+    real residue, step;
+    int d;
+
+    step = (stage_gain - 1.0) * VREF;
+    for (int side = 0; side < 2; side++) begin
+      residue = 0.0;
+      for (int k = 1; k <= 12; k++) begin
+        d = (residue > THRESHOLD + offset) ? 1 : (residue < -THRESHOLD + offset) ? -1 : 0;
+        if (k == 1) d = side ? 1 : -1;
+        decisions[side][k] = d;
+        residue = stage_gain * residue - d * step;
+        if (k % 2 == 0) residue = -residue;
+      end
+    end
+    for (int k = 2; k <= 12; k++)
+      record[k] = (((k - 1) >> 1) % 2 ? -1 : 1) * (decisions[0][k] - decisions[1][k]);
+  endtask
+
+  // The record is written into the logic as the search starts, after the
+  // calibration conversions last wrote it.
+  task automatic search_record(output logic [17:0] low, output logic [17:0] high,
+                               output logic [17:0] x, output int cycles);
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1;
+    rst_n = 1'b1;
+    while (dut.mode != dut.SEARCH) begin
+      @(posedge clk);
+      #1;
+    end
+    for (int k = 2; k <= 12; k++) dut.difference[k] = 3'(record[k]);
+    cycles = 0;
+    while (!cal_done && cycles < 200) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    low = dut.radix_low;
+    high = dut.radix_high;
+    x = radix;
+  endtask
+
+  localparam int RECORDS = 600;
+
+  task automatic check_search_records();
+    int seed = 7;
+    real gain_draw, offset_draw;
+    int mismatches = 0;
+    int at_bound = 0;
+    int first_bad = -1;
+    int cycles, slow_searches;
+    logic [17:0] low, high, x, low_serial, high_serial, x_serial;
+
+    slow_searches = 0;
+    for (int n = 0; n < RECORDS; n++) begin
+      if (n % 2 == 0) begin
+        for (int k = 2; k <= 12; k++) record[k] = int'($urandom(seed) % 5) - 2;
+      end else begin
+        gain_draw = 1.85 + 0.17 * ($urandom(seed) % 1000) / 1000.0;
+        offset_draw = 0.08 * (($urandom(seed) % 1000) / 500.0 - 1.0);
+        ideal_record(gain_draw, offset_draw);
+      end
+      search_record(low, high, x, cycles);
+      serial_search(low_serial, high_serial, x_serial);
+      if (cycles != 12 * 3) slow_searches++;
+      if (x_serial == 18'((19'(RADIX_LOW) + 19'(RADIX_HIGH)) >> 1) || low_serial == RADIX_LOW || high_serial == RADIX_HIGH)
+        at_bound++;
+      if ({low, high, x} !== {low_serial, high_serial, x_serial}) begin
+        mismatches++;
+        if (first_bad < 0) begin
+          first_bad = n;
+          $display("record %0d: chained %0d %0d %0d, serial %0d %0d %0d", n, low, high, x, low_serial, high_serial, x_serial);
+        end
+      end
+    end
+    check("search records", mismatches == 0 && slow_searches == 0,
+          $sformatf("%0d of %0d records equal to the serial search (%0d touch a bound), %0d searches not 36 cycles",
+                    RECORDS - mismatches, RECORDS, at_bound, slow_searches));
   endtask
 
   task automatic check_valid_pulses();
@@ -333,9 +475,15 @@ module tb_adc_logic;
     check_code("comparator offset", -0.85, 1'b0);
     check_code("comparator offset", 0.9, 1'b0);
 
+    check_async_reset();
+
     gain = 31.0 / 16.0;
     comparator_offset = 0.0;
-    check_sequence();
+    check_sequence(0.5);
+    check_sequence(0.1);
+    check_sequence(0.9);
+
+    check_search_records();
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "logic test failed");

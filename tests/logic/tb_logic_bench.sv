@@ -8,6 +8,9 @@ module tb_logic_bench;
   localparam real RADIX_TOLERANCE = 3e-4;
   localparam int CALIBRATION_LIMIT = 400;
 
+  // rising edges from the release of rst_n to cal_done
+  localparam int CALIBRATION_CYCLES = 160;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic hi, lo;
@@ -110,14 +113,18 @@ module tb_logic_bench;
           $sformatf("x %.6f, 1/G of array A %.6f and of array B %.6f", x, radix_a, radix_b));
   endtask
 
-  // reset, then wait for the calibration to finish
-  int calibration_cycles = 0;
+  // reset released a fraction of the period after a rising edge, then the
+  // calibration must finish after the same number of edges at every phase
+  task automatic release_at(input real phase);
+    @(posedge clk);
+    #(phase * PERIOD);
+    rst_n = 1'b1;
+  endtask
 
-  task automatic release_reset(input string label);
+  task automatic release_reset(input string label, input real phase);
     int cycles;
 
-    @(negedge clk);
-    rst_n = 1'b1;
+    release_at(phase);
     forced = 0;
     forced_high = 0;
     cycles = 0;
@@ -126,10 +133,9 @@ module tb_logic_bench;
       #1;
       cycles++;
     end
-    check({label, " calibration"}, cal_done && forced == 2 && forced_high == 1
-          && (calibration_cycles == 0 || cycles == calibration_cycles),
-          $sformatf("cal_done after %0d cycles, %0d forced conversions (%0d high)", cycles, forced, forced_high));
-    if (calibration_cycles == 0) calibration_cycles = cycles;
+    check({label, " calibration"}, cal_done && forced == 2 && forced_high == 1 && cycles == CALIBRATION_CYCLES,
+          $sformatf("cal_done after %0d cycles, %0d forced conversions (%0d high), release at %.1f period",
+                    cycles, forced, forced_high, phase));
   endtask
 
   task automatic reset_now(input string label);
@@ -249,7 +255,7 @@ module tb_logic_bench;
     // power-up from an unknown state
     model.vin = 0.0;
     repeat (3) @(posedge clk);
-    release_reset("power-up");
+    release_reset("power-up", 0.5);
     check_radix("power-up");
     check_inputs("power-up");
     check_overrange(1.05, -0.85);
@@ -261,7 +267,7 @@ module tb_logic_bench;
     repeat (5) @(posedge clk);
     #20;
     reset_now("mid-conversion");
-    release_reset("after mid-conversion reset");
+    release_reset("after mid-conversion reset", 0.1);
     check_radix("after mid-conversion reset");
     check_code("after mid-conversion reset", -0.2);
     check_code("after mid-conversion reset", 0.3);
@@ -270,18 +276,45 @@ module tb_logic_bench;
     @(posedge clk);
     #20;
     reset_now("before search");
-    @(negedge clk);
-    rst_n = 1'b1;
+    release_at(0.5);
     forced = 0;
     for (int cycles = 0; forced < 2 && cycles < CALIBRATION_LIMIT; cycles++) @(posedge clk);
-    repeat (60) @(posedge clk);
+    repeat (30) @(posedge clk);
     #20;
     check("search reached", !cal_done && !run, $sformatf("%0d forced conversions, cal_done %b, run %b", forced, cal_done, run));
     reset_now("mid-search");
-    release_reset("after mid-search reset");
+    release_reset("after mid-search reset", 0.3);
     check_radix("after mid-search reset");
     check_code("after mid-search reset", -0.85);
     check_code("after mid-search reset", 0.9);
+
+    // reset in the reference wait
+    repeat (40) @(posedge clk);
+    #20;
+    reset_now("before wait");
+    release_at(0.5);
+    forced = 0;
+    repeat (40) @(posedge clk);
+    #20;
+    check("wait reached", !cal_done && !run && forced == 0, $sformatf("cal_done %b, run %b", cal_done, run));
+    reset_now("mid-wait");
+    release_reset("after mid-wait reset", 0.7);
+    check_radix("after mid-wait reset");
+    check_code("after mid-wait reset", -0.2);
+
+    // reset in the second calibration conversion
+    reset_now("before calibration");
+    release_at(0.5);
+    forced = 0;
+    for (int cycles = 0; forced < 2 && cycles < CALIBRATION_LIMIT; cycles++) @(posedge clk);
+    repeat (4) @(posedge clk);
+    #20;
+    check("calibration reached", !cal_done && run && forced == 2, $sformatf("%0d forced conversions, cal_done %b, run %b",
+                                                                         forced, cal_done, run));
+    reset_now("mid-calibration");
+    release_reset("after mid-calibration reset", 0.9);
+    check_radix("after mid-calibration reset");
+    check_code("after mid-calibration reset", 0.3);
 
     check("stray codes", stray_codes == 0, $sformatf("%0d valid codes without a sampled input", stray_codes));
     $display("%0d checks passed", passed);

@@ -8,6 +8,28 @@ The sequencer, calibration and correction logic (rtl/adc_logic.sv) is checked by
 | `make logic-reset` | scripts/logic_reset.tcl | unknown_outputs |
 | `make flow` | scripts/flow.tcl | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
+## Reset and schedule
+
+RST_N clears every flop at once when it falls. Its release reaches the logic through a two-flop synchroniser on the rising clock edge (reset_sync, the first flop with its D input tied high, both cleared by rst_n), and every other flop is cleared by the synchroniser's output (rst_sync_n). The controls therefore stay idle for two rising edges after rst_n rises, and the schedule below counts rising edges from the release.
+
+| Rising edges after the release | Mode | Analog |
+|---|---|---|
+| 0 and 1 | RESET, held by the synchroniser | idle |
+| 2 to 13 | WARMUP, clocked part (WARM_CYCLES = 12) | clocked, sampling with the OTA outputs shorted |
+| 14 to 97 | WARMUP, rest of the wait (WAIT_CYCLES = 96 from edge 2) | idle |
+| 98 to 121 | CAL_LOW, CAL_HIGH | two conversions of VCM, d1 forced low, then high |
+| 122 | CAL_TAIL | one clocked cycle 0 for d12 |
+| 123 to 158 | SEARCH, 12 evaluations of 3 cycles | idle |
+| 159 | CONVERT, cycle 0 of the first conversion | converting, cal_done high |
+
+The 12 clocked warm-up cycles last 2 us at 6 MHz, the start-up row's limit for the OTA output common mode. With the clock of benches/adc_dc.sp (first rising edge at 2.5 us, edges counted from 0) and rst_n rising at 3.05 us, the first edge after the release is edge 4, so cal_done rises and the first conversion after calibration samples at edge 4 + 159 (29.67 us). An Icarus run with that clock and reset gave this edge, and the same run on the serial search without the synchroniser gave 4 + 265. In d_cosim (tests/logic/cosim_smoke.sp) run stays high for 12 cycles and cal_done rises 157 cycles after run first rises.
+
+## Radix search
+
+The search bisects x between RADIX_LOW and RADIX_HIGH (0.48 and 0.56 as 18-bit fractions) in 12 evaluations. An evaluation computes the sum of Dd(k) x^(k-1) in Horner form, starting from Dd12, in 11 multiply-add steps, and compares it with 2. Four multiply-adds are chained in one clock cycle (STAGES = 4), so an evaluation takes 3 cycles (4, 4 and 3 steps) and the search 36 cycles. The bounds are updated at the end of the third cycle straight from the last step. Every step truncates its product to 18 fraction bits as the serial search with one multiplier did, so the radix and the bounds are the same bit for bit. The first stage is shared with the weight update of the conversions.
+
+tests/logic/tb_adc_logic.sv writes 600 Dd records into the difference registers as the search starts and compares the final bounds and x with a behavioural copy of the serial search (12 cycles an evaluation). Half of the records draw every Dd uniformly from -2 to +2, and the other half come from the ideal chain at stage gains from 1.85 to 2.02 and comparator offsets up to 80 mV either way. All 600 agree, 295 of them with a bound left at its limit, and every search takes 36 cycles. The same comparison on the serial RTL also agreed on all 600, which checks the behavioural copy. The test also checks that every control goes idle 1 ns after rst_n falls in a conversion, that run rises at the third rising edge after the release, and the control sequence above with the release at 0.1, 0.5 and 0.9 of a period after a rising edge (38 checks, `make test-logic`).
+
 ## Testbench around the model
 
 tests/logic/tb_logic_bench.sv connects adc_logic to analog_model (model/analog_model.sv) and runs them in Icarus at 6 MHz. The model reads tests/cases/logic_bench/params.txt, a stage that is off its drawn values but has no noise, so that every check has exactly one answer.
@@ -26,14 +48,18 @@ The testbench pairs every sampled input with the code that comes out for it and 
 
 | Check | Passes when |
 |---|---|
-| calibration | cal_done rises after exactly two forced conversions, one with force_hi, and every restart takes as many cycles as the power-up (266) |
+| calibration | cal_done rises after exactly two forced conversions, one with force_hi, 160 rising edges after rst_n is released |
 | radix | x lies within 3e-4 of the span between 1/G of array A and of array B, with G computed from the model's parameters as the model applies them (ratios, parasitic, OTA gain, settling) |
 | DC inputs | -0.85, -0.2, +0.3 and +0.9 V code right |
 | over-range | +1.05 V codes 1023, and -0.85 V sampled in the very next conversion codes right |
 | back to back | one input sampled in two conversions in a row, with d12 not 0 in both, gives equal codes and both are right (the first of six candidate inputs with d12 not 0 is used) |
 | reset in a conversion | rst_n falls 5 cycles into a conversion: every control goes idle and cal_done falls at once, then calibration, radix and the next two codes pass as above |
-| reset in the search | rst_n falls 60 cycles after the second forced conversion, with run low and cal_done low: the same checks |
+| reset in the search | rst_n falls 30 cycles after the second forced conversion, with run low and cal_done low: the same checks |
+| reset in the wait | rst_n falls 40 cycles after a release, with run low and no forced conversion yet: calibration, radix and one code |
+| reset in the calibration | rst_n falls 4 cycles after the second forced conversion, with run high: calibration, radix and one code |
 | stray codes | no valid without a sampled input |
+
+rst_n is released at a different phase for each calibration: 0.5 of a period after a rising edge at power-up, then 0.1 after the reset in a conversion, 0.3 in the search, 0.7 in the wait and 0.9 in the calibration.
 
 The 2 LSB tests catch a wrong weight on any decision, d12 included (a d12 weighted 1 - x instead of x^11 (1 - x) moves codes by up to 248 LSB). A wrong sign on d12 alone moves a code by at most 0.34 LSB at x = 0.516, which no check here can see.
 
@@ -41,7 +67,7 @@ The script prints every failed check and `failures = N`. It fails when the count
 
 ### Planted fault
 
-tests/faults/parity_after_array_a.patch toggles the decision parity after the odd decisions instead of the even ones, so the code sum and the calibration record weigh the decisions with p = + - - + + ... The radix search then ends at its upper bound (x = 0.55999), every code is wrong, and logic_bench reports 14 failures. The two back-to-back codes still agree with each other (573 against an ideal 575.2) but fail their 2 LSB test. tests/logic_bench.test applies the patch to a copy in every CI run and requires these failures; it is not a [[fault]] of signoff/adc.toml, because signoff shares the cores among the faults and a third entry slowed the circuit fault's agree runs past CI's time limit.
+tests/faults/parity_after_array_a.patch toggles the decision parity after the odd decisions instead of the even ones, so the code sum and the calibration record weigh the decisions with p = + - - + + ... The radix search then ends at its upper bound (x = 0.55999), every code is wrong, and logic_bench reports 18 failures. The two back-to-back codes still agree with each other (573 against an ideal 575.2) but fail their 2 LSB test. tests/logic_bench.test applies the patch to a copy in every CI run and requires these failures; it is not a [[fault]] of signoff/adc.toml, because signoff shares the cores among the faults and a third entry slowed the circuit fault's agree runs past CI's time limit.
 
 ## Reset test
 
@@ -63,7 +89,7 @@ scripts/flow.tcl empties build/flow, runs the flow (/opt/orfs/flow, platform ihp
 | tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), layer adjustment 0.3 (flow/fastroute.tcl) |
 | fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
 
-The flow's default parallel-prefix adders kept ABC busy for more than 6 minutes on the radix multiplier (24 by 19 bits), so the multiplier is Booth-coded with ripple adders. Synthesis then gives 4,515 cells (235 flip-flops, 51,583 um2).
+The flow's default parallel-prefix adders kept ABC busy for more than 6 minutes on the radix multiplier (24 by 19 bits), so the multiplier is Booth-coded with ripple adders. Synthesis then gives 12,569 cells (237 flip-flops, 135,909 um2), most of them in the four multipliers of the search.
 
 ### Constraints
 
@@ -71,12 +97,12 @@ The logic uses both clock edges. The phase-2 controls and the state leave on the
 
 | Ports | Direction | Captured at |
 |---|---|---|
-| rst_n, hi, lo | input | launched at the rising edge; hi and lo are taken at the falling edge |
+| hi, lo | input | launched at the rising edge, taken at the falling edge |
 | run, samp_in, cal, amp_a, amp_b, force_d1, force_hi | output | falling edge, where the clock generator's phase-1 latches close |
 | rst_a, rst_b | output | rising edge, where the phase-2 latches close |
 | valid, cal_done, code, code_uncal, radix | output | rising edge |
 
-The reset is timed as an input synchronous to CLK, so the recovery and removal checks of the reset flops are included. The worst setup path at both corners is the recovery check of rst_n at a falling-edge flop (decision_hi or decision_lo), a half-cycle path.
+rst_n is asynchronous and reaches only the two synchroniser flops, so every path from it is false. The synchronised reset leaves a rising-edge flop and is timed as usual, which includes the recovery and removal checks of every other flop (half a period for the falling-edge flops). The worst setup path at both corners is the output rst_b, a half-cycle path from the falling edge. The search's chain, from radix_high through the midpoint adder and the four multiply-adds to horner, arrives 36.7 ns after the rising edge at the slow corner with the extracted parasitics, a slack of 130.2 ns against the full period.
 
 ### Timing and routing figures
 
@@ -88,17 +114,17 @@ The logic figures come from the RTL around the real-number model. The flow figur
 
 | Figure | Value | Run |
 |---|---|---|
-| logic_bench.failures | 0 of 22 checks | `make logic-bench` |
+| logic_bench.failures | 0 of 34 checks | `make logic-bench` |
 | calibrated radix x | 0.515999 (1/G: array A 0.516050, array B 0.516316) | same run |
 | codes at -0.85, -0.2, +0.3, +0.9 V | 77, 410, 666, 973 (ideal 76.8, 409.6, 665.6, 972.8) | same run |
 | +1.05 V, then -0.85 V | 1023, then 77 | same run |
 | back to back at +0.1234 V | 575 and 575, d12 = -1 in both | same run |
-| logic_bench.failures with the planted fault | 14 | `tclsh scripts/logic_bench.tcl COPY/rtl/adc_logic.sv tests/cases/logic_bench/params.txt` on a copy with the patch applied |
+| logic_bench.failures with the planted fault | 18 | `tclsh scripts/logic_bench.tcl COPY/rtl/adc_logic.sv tests/cases/logic_bench/params.txt` on a copy with the patch applied |
 | logic_reset.unknown_outputs | 0 of 49 bits, 799 edges | `make logic-reset` |
 | flow.route_violations | 0 | `tclsh scripts/flow.tcl` (`make flow`) |
-| flow.setup_slack_slow_ns | 48.997 ns | same run |
-| flow.hold_slack_slow_ns | 0.432 ns | same run |
-| flow.setup_slack_fast_ns | 49.555 ns | same run |
-| flow.hold_slack_fast_ns | 0.183 ns | same run |
+| flow.setup_slack_slow_ns | 48.990 ns | same run |
+| flow.hold_slack_slow_ns | 0.287 ns | same run |
+| flow.setup_slack_fast_ns | 49.541 ns | same run |
+| flow.hold_slack_fast_ns | 0.122 ns | same run |
 
-The flow took 730 s on two cores with the machine shared (21 minutes of CPU), 510 s of it in detailed routing, which converged from 1,305 violations to none in five iterations. On the revision before the warm-up grew from 12 to 16 clocked cycles, two runs at 40 % utilization gave equal figures in 800 and 824 s, and a run at 30 % utilization routed in 448 s instead of 591 s with every slack within 0.2 ns. That setting was not kept, because its die is a third larger. The logic bench and the reset test take about 2 s each.
+The flow took 1,016 s on two cores (30 minutes of CPU), 777 s of it in detailed routing, which converged from 3,755 violations through 1,930, 1,792 and 88 to none in five iterations. Global routing left no overflow, with Metal2 and Metal3 at 32 % and 27 % of their capacity, and the core area is 336,733 um2 at 40 % utilization. The hold slack at the slow corner is set by the synchroniser's second flop. The logic bench and the reset test take about 2 s each.
