@@ -58,12 +58,12 @@ echo "vmid_v = $&settled_vmid"
 * voltage then current injection, one buffer at a time
 foreach node vcm vx vmid
   alter vprobe_$node acmag = 1
-  ac dec 20 1k 1g
+  ac dec 20 10 1g
   let injected_v = v($node)
   let injected_i = i(vprobe_$node)
   alter vprobe_$node acmag = 0
   alter iprobe_$node acmag = 1
-  ac dec 20 1k 1g
+  ac dec 20 10 1g
   let injected_v = v($node)
   let injected_i = i(vprobe_$node)
   alter iprobe_$node acmag = 0
@@ -82,9 +82,9 @@ let vmid_phase = 180 + 180 / pi * cph(tvmid)
 let vcm_db = db(tvcm)
 let vx_db = db(tvx)
 let vmid_db = db(tvmid)
-meas ac vcm_dc_gain_db find vcm_db at=1k
-meas ac vx_dc_gain_db find vx_db at=1k
-meas ac vmid_dc_gain_db find vmid_db at=1k
+meas ac vcm_dc_gain_db find vcm_db at=10
+meas ac vx_dc_gain_db find vx_db at=10
+meas ac vmid_dc_gain_db find vmid_db at=10
 meas ac vcm_ugf_hz when vcm_magnitude=1 fall=1
 meas ac vx_ugf_hz when vx_magnitude=1 fall=1
 meas ac vmid_ugf_hz when vmid_magnitude=1 fall=1

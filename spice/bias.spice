@@ -20,8 +20,40 @@ xdecouple out avss cap_cmim w=51u l=51u
 .ends vx_buffer
 
 .subckt vmid_buffer avdd avss in fb out vbp
-xbuffer avdd avss in fb out vbp bias_buffer w=5u
-xdecouple out avss cap_cmim w=51u l=51u
+
+* vmid takes about 0.8 pc from the bottom plates at every d = 0 step, so it has a sink stage
+* of its own instead of the single-stage buffer, whose sink is limited to its tail current
+
+* input stage, 20 uA tail at the vbp density. the vmid error left 70 ns after the step decays
+* with cc/gm1, and with a 10 uA tail it was still 5 mv at slow_hot
+xtail tail vbp avdd avdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 10/2 pair for matching, gm about 52 us at 10 uA
+xin first in tail tail sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xfb mirror fb tail tail sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* w sized so that first sits at the sink's gate voltage, which keeps the offset against vmidref
+* within 0.5 mv at every corner
+xdiode mirror mirror avss avss sg13_hv_nmos w=66.7u l=0.5u as=22.68p ad=22.68p ps=134.08u pd=134.08u
+xload first mirror avss avss sg13_hv_nmos w=66.7u l=0.5u as=22.68p ad=22.68p ps=134.08u pd=134.08u
+
+* output stage
+* 30 uA pull-up at the vbp density
+xpull out vbp avdd avdd sg13_hv_pmos w=15u l=1u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+* 160 um sink in 16 fingers, about 0.73 ms at 30 uA for the second pole and milliamperes while
+* first is high after the step. l = 0.5 um keeps its gate load near 0.1 pf
+xsink out first avss avss sg13_hv_nmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+
+* miller compensation, 0.6 pf, loop unity gain at 8 to 14 mhz over the corners.
+* the 7.3 kohm rppd in series puts the zero in the left half plane, which gives 69 to 76 degrees
+* and speeds the recovery after the step
+xzero first zero avss rppd w=1u l=28u
+xmiller zero out cap_cmim w=20u l=20u
+
+* decoupling, 2.65 pf
+xdecouple out avss cap_cmim w=42u l=42u
+
+cwmirror mirror avss 2f
+cwtail tail avss 2f
+cwfirst first avss 5f
 .ends vmid_buffer
 
 .subckt bias avdd avss ibias vrefp vbp vbpc vbnc vbn vcmbias vcm vx vmid

@@ -15,6 +15,18 @@ quasi-radix resolves one sample in twelve 166.7 ns cycles of a 6 MHz clock. Phas
 | vmid | vrefp/2 | bias |
 | vbp, vbpc, vbnc, vbn, vcmbias | OTA and CMFB bias | bias |
 
+bias drives vcm, vx and vmid from rppd dividers through buffers, each with cap_cmim decoupling on its output. vcm and vx have single-stage buffers. vmid has a two-stage buffer, because every d = 0 amplify phase pushes about 0.8 pC from the bottom plates into vmid, and a single-stage buffer can sink no more than its tail current. The row dac_common_mode (benches/mdac_cm.sp) covers that step, and buffer_ac covers the loop.
+
+| vmid buffer device | Size | Current |
+|---|---|---|
+| tail, PMOS | 10/1 um | 20 uA |
+| input pair, PMOS | 10/2 um | 10 uA each |
+| mirror, NMOS | 66.7/0.5 um | 10 uA each |
+| sink, NMOS | 160/0.5 um, 16 fingers | 30 uA quiescent |
+| pull-up, PMOS | 15/1 um | 30 uA |
+| Miller capacitor, series rppd | 0.6 pF, 7.3 kohm | |
+| decoupling, cap_cmim | 2.65 pF | |
+
 ## Analog blocks
 
 | Cell | Ports |
