@@ -137,3 +137,23 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - Array B is not reset in cycle 0, so it still holds the previous conversion's last residue while array A samples the input. On the extracted core at tt this moves the new first residue by about -1.07 mV per volt of the held residue, a term that neither the calibration nor the model carries.
      - The logic asserts rst_b in cycle 0 too, so array B is cleared in phase 1 of cycle 0 while array A's top plates are still held at VX. The model's parameter decks reset both arrays before each sample, as the converter now does.
      - adc_dc, whose conversions follow one another with unequal inputs: at tt the codes 77, 410, 665, 973 (0.6 LSB, 1.2 LSB before), at slow_hot 0.8 LSB (1.2 before) and at the third mismatch sample 0.6 LSB (0.8 before), in runs outside CI and again in the clean-clone CI run at dab4867; make test-logic checks the control sequence
+   * - R31
+     - minor
+     - RST_N is called asynchronous, but its release reached the sequencer unsynchronised, the SDC timed it as a synchronous input, and the testbench released reset at one clock phase only.
+     - RST_N clears every flop at once and its release passes two flops on the rising clock edge. The raw rst_n is a false path in flow/constraint.sdc, and the synchronised reset is timed as a normal path. The sequence and adc_dc's first conversion move two clock edges later.
+     - make test-logic (release at 0.1, 0.5 and 0.9 of a period, asynchronous assertion); logic_bench, which releases reset at five phases of the clock with 0 failures in 34 checks; logic_reset with 0 unknown outputs; the flow with 0 route violations and hold slacks of 0.287 and 0.122 ns
+   * - R35
+     - minor
+     - The VMID buffer sinks at most its 10 uA tail, and the d = 0 DAC step pushes about 0.8 pC into VMID, which left the summing-node common mode 69.1 mV apart between d = 0 and d = +/-1 at tt.
+     - A two-stage VMID buffer in spice/bias.spice: a 20 uA PMOS input stage, a 160 um NMOS sink under a 30 uA PMOS pull-up, 0.6 pF Miller compensation with a 7.3 kohm zero resistor and 2.65 pF of decoupling. It adds about 41 uA.
+     - mdac_cm at every corner (row dac_common_mode), 0.12 to 0.89 mV in signoff sim runs outside CI; buffer_ac for the new loop, 69.3 to 75.8 degrees; startup at tt and slow_hot, 0.83 and 1.17 us
+   * - R36
+     - minor
+     - analog_power left out IBIAS (33 uW at tt), which adc_dc drew from the ideal supply node.
+     - adc_dc draws IBIAS and its 10 Mohm shunt from the avdd node behind the pin's current meter.
+     - adc_dc (row analog_power). The OTA gain at +/-1 V is not printed yet.
+   * - R37
+     - minor
+     - .ci/run did not check for patch, netgen and git, which signoff and the tests call.
+     - .ci/run installs patch and git when they are missing and requires netgen with the other tools of the machine image.
+     - .ci/run

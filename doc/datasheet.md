@@ -91,25 +91,26 @@ The input is sampled at the end of phase 2 of cycle 0. CODE and VALID change at 
 
 ### Power-up and calibration
 
-The sequence below starts when RST_N is released. Cycles are counted in rising CLK edges (rtl/adc_logic.sv).
+RST_N resets the logic asynchronously, and its release passes through two flip-flops on the rising CLK edge, so the sequence below starts two edges after RST_N rises. Cycles are counted in rising CLK edges after the release (rtl/adc_logic.sv).
 
 | Step | Cycles | Analog |
 |---|---|---|
+| release synchroniser | 2 | idle |
 | reset | 1 | idle |
-| wait | 96 (16 us) | clocked for the first 16 cycles, so the bias and the common-mode loop settle, then idle |
+| wait | 96 (16 us) | clocked for the first 12 cycles, so the bias and the common-mode loop settle, then idle |
 | calibration conversion, d1 forced to -1 | 12 | clocked, array A samples VCM |
 | calibration conversion, d1 forced to +1 | 12 | clocked, array A samples VCM |
 | tail | 1 | clocked, gives d12 of the second conversion |
-| radix search | 144 (12 evaluations of 12 cycles) | idle |
+| radix search | 36 (12 evaluations of 3 cycles) | idle |
 | conversions | 12 each | clocked |
 
-CAL_DONE rises at the 266th rising edge (44.3 us) after the release of RST_N, and the first VALID follows at the 279th (46.5 us). These counts were taken from rtl/adc_logic.sv in Icarus with the ideal stage of tests/logic/tb_adc_logic.sv.
+CAL_DONE rises at the 160th rising edge (26.7 us) after the release of RST_N, together with the first conversion's cycle 0, and the first VALID follows at the 173rd (28.8 us). These counts were taken from rtl/adc_logic.sv in Icarus (tests/logic/tb_adc_logic.sv and tests/logic/tb_logic_bench.sv, with the release at five phases of the clock).
 
 ### Power-up sequence and reference decoupling
 
 AVDD, the reference and the bias current may be ramped together from zero. DVDD may come up after AVDD. While DVDD is below a threshold of 0.57 to 0.82 V, depending on the corner, every analog switch is held open. RST_N must stay low until AVDD, DVDD and the reference source are up and CLK is running.
 
-VREFP carries the DAC charge of every cycle and must be decoupled at the pin. The calibration takes the DAC step S from VREFP, so VREFP must have settled before the first calibration conversion starts, 97 cycles after RST_N rises. The testbenches drive the pin from a 1.000 V source through 25 ohm into 100 nF (with 20 mohm of series resistance), a time constant of 2.5 us, and release RST_N about 1 us after the supplies and the reference have reached their final values. The 16 us wait is then 6.4 time constants, which brings VREFP within 0.2 % of its final value. With a larger source resistance or pin capacitor, RST_N must be released correspondingly later. Calibrating on a reference that is still rising moves x by up to 2 % and the DC codes by up to 4 LSB.
+VREFP carries the DAC charge of every cycle and must be decoupled at the pin. The calibration takes the DAC step S from VREFP, so VREFP must have settled before the first calibration conversion starts, 99 cycles after RST_N rises. The testbenches drive the pin from a 1.000 V source through 25 ohm into 100 nF (with 20 mohm of series resistance), a time constant of 2.5 us, and release RST_N about 1 us after the supplies and the reference have reached their final values. The 16 us wait is then 6.4 time constants, which brings VREFP within 0.2 % of its final value. With a larger source resistance or pin capacitor, RST_N must be released correspondingly later. Calibrating on a reference that is still rising moves x by up to 2 % and the DC codes by up to 4 LSB.
 
 ## Electrical characteristics
 

@@ -14,6 +14,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | Feedback factor 0.38 instead of 0.43 | OTA gate capacitance (0.28 pF) and switch parasitics on the summing nodes | OTA tail raised to 320 uA to keep the loop bandwidth at slow_hot |
 | Two ports of a subcircuit could not be shorted (ibias to vbn) | a subcircuit cannot join two of its ports | a 300 ohm rppd ties them |
 | Noise run aborted | the input source had no AC value | AC value added, temperature taken through a B-source |
+| The two-stage VMID buffer left a 2.73 mV summing-node common-mode spread at slow_hot (mdac_cm, signoff sim), against 0.17 to 0.32 mV at the other corners | with a 10 uA input tail and no zero resistor VMID undershot after the d = 0 step and recovered only as fast as the first stage's gm over the 0.6 pF Miller capacitor, which is slowest at 125 C | 20 uA tail, a wider NMOS mirror and 7.3 kohm of rppd in series with the Miller capacitor: 0.12, 0.89, 0.19 and 0.28 mV at tt, slow_hot, slow_cold and fast_cold, 69.3 to 75.8 degrees of loop phase margin |
 
 ## Core layout
 
@@ -76,6 +77,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | Radix search ran to its upper bound | the calibration record was keyed on the mode saved at the end of the conversion, so d2 to d11 were never stored | current mode for k up to 11, saved mode for d12 |
 | force is a SystemVerilog keyword | | RTL port force_d1, SPICE node force |
 | ABC ran for over 6 minutes on the radix multiplier in the flow | the flow's default adders for a 24 by 19 multiplier | SYNTH_OPERATIONS_ARGS = -booth and ABC_AREA = 1 |
+| The radix search held the analog idle for 144 cycles, 12,741 of adc_dc's time points at tt | one shared multiplier, one Horner step a cycle | four multiply-adds chained in one cycle, 3 cycles an evaluation and 36 in all, bit-exact with the serial search on 600 records (make test-logic). A chain of five was tried first and its flow was stopped at 60 % of detailed routing with 801 violations, so it was never shown to route; the chain of four routed with 0 violations (3,755, 1,930, 1,792, 88, 0 over five iterations) and 48.99 ns of setup slack at the slow corner, at 12,569 cells against 4,515 |
 
 ## Simulation
 
@@ -102,6 +104,7 @@ Each failure met while building the converter, with its cause and the fix now in
 | comparator printed power_uw 370 uW with gear and 395 uW with the trapezoidal rule at tt, with the same trip points | the mean of i(vavdd) was taken over the time points, which crowd at the edges, not over time | a time-weighted average (meas avg): 26.3 uW at tt; no row reads power_uw |
 | startup counts its 1.33 us at slow_hot from the end of the supply and bias ramp, while the reference pin is still charging (25 ohm into 100 nF, within 1 mV of 1 V only 16.8 us after the ramp) | the output common mode follows the reference and creeps about 5 mV after the count ends (1.2904 V at cycle 15, 1.2954 V at cycle 123) | open: the creep takes half of the 10 mV band, and the count starts where the row puts it, at the supplies and bias |
 | settle read 0.031 mV at slow_hot with the configuration's reltol 1e-4, and 0.346 mV when time points were added every 10 ns through the amplify phase | an error of a few parts in 1e4 of a 1 V step is what reltol 1e-4 lets the integration drift, so the figure followed the time grid | settle runs with reltol 1e-5: the held run then reads 0.294 mV (v70 0.999229 V against 0.999523 V), 11.6 minutes for that run alone. A held run at reltol 3e-6 read 0.333 mV (0.999192 V against 0.999525 V), so the figure at 1e-5 is still about 0.04 mV low; both are inside the 0.5 mV limit |
+| adc_dc with gear stopped with 'timestep too small' at fast_cold at 23.08 us (signoff sim outside CI, with the serial-search logic, the single-stage VMID buffer and the over-range conversion left out), after 35,639 time points and no step below 1e-13 s | a rerun with the stage nodes, phases and controls saved stopped at the same instant. Both calibration conversions ran within 1.4 mV of the ideal chain for the decisions taken, with no wrong decision, and the stop falls 0.3 ns into the falling clock edge that starts cycle 11's amplify phase of the second calibration conversion, with the clock pin at 0.92 V, above the logic's threshold, and no control moving. ngspice names no node ('cause unrecorded'), so the step was cut by the truncation-error test and not by a failed Newton iteration | gear is not free of stops either: the review's eleven gear runs ran through, this one did not. The run counts are in the table below |
 
 ## Model
 
