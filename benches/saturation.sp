@@ -14,7 +14,9 @@ saturation margin of the ota devices after the idle wait, in phase 1 and in the 
 .csparam cycle1={t0+tclk}
 .csparam half={tclk/2}
 .csparam tend={t0+2*tclk-3n}
-.options klu
+* A 1 Tohm shunt on every node. Without it the fast_cold run stopped at 0.45 us on vrefp once the
+* vmid buffer had its zero resistor; it adds about 17 uV to a summing node over 10 us.
+.options klu rshunt=1e12
 
 * time points for the idle window
 * the maximum step is 500 ns, so nothing else places a point in the last 50 ns of the wait

@@ -7,6 +7,10 @@ noise of one sampling phase and one amplify phase of the stage, estimate from .n
 .include spice/mdac_switches.spice
 .include spice/mdac_caps.spice
 
+* A 1 Tohm shunt on every node. Without it the operating point failed at slow_cold, with a singular
+* matrix at the vmid buffer's zero-resistor node, and so did the transient fallback.
+.options rshunt=1e12
+
 * supplies, reference, bias current and input
 vavdd avdd 0 {vdd}
 vrefsrc vrefsrc 0 1
