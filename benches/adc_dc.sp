@@ -20,11 +20,11 @@ whole converter from power-up: calibration, radix search and four dc conversions
 * run starts with the first of the four dc inputs and saves a conversion.
 .param overrange={abs(vdd - 3.3) < 0.01 ? 1 : 0}
 .param conversions={4 + overrange}
-.param level0={(overrange > 0.5 ? 1.05 : -0.85) + input_offset}
-.param level1={(overrange > 0.5 ? -0.85 : -0.2) + input_offset}
-.param level2={(overrange > 0.5 ? -0.2 : 0.3) + input_offset}
-.param level3={(overrange > 0.5 ? 0.3 : 0.9) + input_offset}
-.param level4={0.9 + input_offset}
+.param level0={input_offset + (overrange > 0.5 ? 1.05 : -0.85)}
+.param level1={input_offset + (overrange > 0.5 ? -0.85 : -0.2)}
+.param level2={input_offset + (overrange > 0.5 ? -0.2 : 0.3)}
+.param level3={input_offset + (overrange > 0.5 ? 0.3 : 0.9)}
+.param level4={input_offset + 0.9}
 
 * supplies and reference ramped together from zero
 vsupply supply 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
