@@ -99,9 +99,9 @@ bradix radix 0 v = (u(v(xadc.radix0)-dvdd/2) + 2*u(v(xadc.radix1)-dvdd/2) + 4*u(
 * Gear, the configuration's own method, at its tolerances. The trapezoidal rule took a third fewer
 * points but stopped with 'timestep too small' at clock corners in half of the runs, because it does
 * not damp the femtosecond modes of the cap_cmim series resistors.
-* The Sparse 1.3 solver, not KLU: with KLU three of eight runs stopped on a step that collapsed at
-* once with no node named, and two such stops did not come back with Sparse (doc/failures.md).
-.options sparse
+* KLU. Sparse 1.3 took the fast_cold and fourth-sample runs past their KLU stops, but its slow_cold
+* run had not finished after 90 minutes, against 38 with KLU (doc/failures.md).
+.options klu
 * the last code arrives one cycle into the next conversion
 .tran 1n {tfirst + (conversions + 0.2)*tconv} 0 5n
 .save v(code) v(uncal) v(radix) v(valid) v(cal_done) v(xadc.samp_in) v(xadc.cal) i(vavdd) i(vavref) v(avdd) v(vrefp) v(diffin)
