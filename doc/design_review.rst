@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review. R23 came from the stage decks of the model's parameters.
+The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review. R23 came from the stage decks of the model's parameters. The review of the build that converts at every corner added R24 to R38, of which R24, R31, R35, R36 and R37 are in the table.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - Array B is not reset in cycle 0, so it still holds the previous conversion's last residue while array A samples the input. On the extracted core at tt this moves the new first residue by about -1.07 mV per volt of the held residue, a term that neither the calibration nor the model carries.
      - The logic asserts rst_b in cycle 0 too, so array B is cleared in phase 1 of cycle 0 while array A's top plates are still held at VX. The model's parameter decks reset both arrays before each sample, as the converter now does.
      - adc_dc, whose conversions follow one another with unequal inputs: at tt the codes 77, 410, 665, 973 (0.6 LSB, 1.2 LSB before), at slow_hot 0.8 LSB (1.2 before) and at the third mismatch sample 0.6 LSB (0.8 before), in runs outside CI and again in the clean-clone CI run at dab4867; make test-logic checks the control sequence
+   * - R24
+     - serious
+     - The whole-converter run stopped with 'timestep too small' in one of CI's eight runs and in half of the review's runs with the trapezoidal rule, each time at a corner of the clock source, and every solver lever moved the stop instead of removing it.
+     - adc_dc integrates with gear at the configuration's tolerances and a 5 ns step, and solves with Sparse 1.3 instead of KLU. It prints its time points, its steps below 1e-13 s and the points of each stretch, and the points spent by gear were bought back in clock cycles: a radix search of 36 cycles instead of 144, 12 warm-up cycles instead of 16, and the over-range conversion at tt only.
+     - adc_dc in CI. In the clean-clone run at d46761b (gear, KLU) three of eight runs stopped; in the run at 889529d (gear, Sparse) one did, the second mismatch sample at 21.42 us, which is listed in signoff/pending. The stress set (make stress) was not run in this build. doc/failures.md gives every setting with its runs, stops and collapses
    * - R31
      - minor
      - RST_N is called asynchronous, but its release reached the sequencer unsynchronised, the SDC timed it as a synchronous input, and the testbench released reset at one clock phase only.

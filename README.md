@@ -13,37 +13,37 @@ quasi-radix is a 10-bit, 500 kS/s cyclic ADC for general-purpose microcontroller
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 at revision 4b079e9 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/adc.toml), bench by bench, at the corners of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup, saturation, agree and the model's parameter decks); ota_ac and noise use the core's cells from their schematics with the extracted wire loads; every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The figures below come from two clean-clone CI runs of 2026-12-22 (`bash .ci/run`, which runs `signoff run` on signoff/core.toml and signoff/adc.toml). The adc_dc rows come from the run at revision d46761b, whose adc_dc deck is the one committed (gear with KLU). Every other row comes from the run at 889529d, which differs from the committed design only in adc_dc's solver (Sparse 1.3, since set back to KLU). The corners are those of signoff/adc.limits.toml: tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The core (OTA, CMFB and both arrays) is the extracted layout wherever a bench instantiates it (adc_dc, settle, startup, saturation, mdac_cm, agree and the model's parameter decks). ota_ac and noise use the core's cells from their schematics with the extracted wire loads, and every other block is a schematic. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench, netlist |
 |---|---|---|---|---|---|---|
-| DC code error after calibration | at most 2 LSB | 0.6 LSB (codes 77, 410, 665, 973) | 0.8 LSB (77, 410, 665, 972) | 0.6 LSB (77, 409, 666, 973) | 0.6 LSB (77, 410, 665, 973) | adc_dc, extracted core |
-| DC code error, mismatch samples at tt | at most 2 LSB | 0.4, 0.4 and 0.8 LSB (samples 1, 2 and 4); the third sample's run stopped at 49.0 us ('timestep too small') | | | | adc_dc, extracted core |
-| Offset (mean code error of the four inputs) | printed | 0.05 LSB; samples 0.3, 0.3, none, -0.7 | -0.2 LSB | 0.05 LSB | 0.05 LSB | adc_dc, extracted core |
-| Calibrated radix x | printed | 0.516212 | 0.516468 | 0.516098 | 0.516098 | adc_dc, extracted core |
-| Over-range input (+1.05 V), then -0.85 V | 1023, then within the DC limit | 1023, then 77 (samples 77, 77, none, 76) | 1023, then 77 | 1023, then 77 | 1023, then 77 | adc_dc, extracted core |
-| Analog power while converting | at most 3 mW at tt | 2.31 mW | 1.83 mW | 1.83 mW | 2.56 mW (3.6 V) | adc_dc, extracted core |
-| Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | 0.294 mV (reltol 1e-5) | | | settle, extracted core |
+| DC code error after calibration | at most 2 LSB | 0.6 LSB (codes 77, 410, 665, 973) | 0.8 LSB (77, 410, 665, 972) | 0.6 LSB (77, 410, 665, 973) | stopped at 32.17 us ('timestep too small'); 0.6 LSB with Sparse 1.3 in the run at 889529d | adc_dc, extracted core |
+| DC code error, mismatch samples at tt | at most 2 LSB | 0.4 and 0.6 LSB (samples 1 and 3); samples 2 and 4 stopped at 33.58 and 0.71 us | | | | adc_dc, extracted core |
+| Offset (mean code error of the four inputs) | printed | 0.05 LSB | -0.2 LSB | 0.05 LSB | | adc_dc, extracted core |
+| Calibrated radix x | printed | 0.516098 | 0.516487 | 0.516117 | | adc_dc, extracted core |
+| Over-range input (+1.05 V), then -0.85 V | 1023, then within the DC limit | 1023, then 77 (samples 1 and 3 the same) | | | | adc_dc, extracted core |
+| Analog power while converting, IBIAS included | at most 3 mW at tt | 2.48 mW | | | | adc_dc, extracted core |
+| Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | 0.288 mV (reltol 1e-5) | | | settle, extracted core |
 | OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac, schematic |
 | Differential phase margin | at least 60 deg | 88.2 deg | 89.8 deg | 89.1 deg | 87.4 deg | ota_ac, schematic |
-| Common-mode loop phase margin | at least 45 deg | 91.3 deg | 91.0 deg | 90.6 deg | 91.7 deg | ota_ac, schematic |
+| Common-mode loop phase margin | at least 45 deg | 91.3 deg | 91.2 deg | 90.7 deg | 91.5 deg | ota_ac, schematic |
 | Drawn core, differential phase margin | at least 60 deg | 89.0 deg | 90.7 deg | 89.9 deg | 88.1 deg | core_ac (signoff/core.toml), extracted |
-| Reference buffers, smallest phase margin | at least 45 deg | 91.7 deg | 92.1 deg | 91.6 deg | 91.5 deg | buffer_ac, schematic |
+| Reference buffers, smallest phase margin (the VMID buffer) | at least 45 deg | 70.6 deg | 69.3 deg | 75.8 deg | 70.2 deg | buffer_ac, schematic |
+| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 0.12 mV | 0.89 mV | 0.19 mV | 0.28 mV | mdac_cm, extracted core |
 | Input-referred noise (estimate from .noise) | at most 200 uVrms at slow_hot | | 158 uVrms | | | noise, schematic |
-| OTA output common mode settled after start-up | at most 2 us | 1.17 us | 1.33 us | 1.17 us | 1.17 us | startup, extracted core |
+| OTA output common mode settled after start-up | at most 2 us | 0.83 us | 1.17 us | 0.83 us | 1.00 us | startup, extracted core |
 | Comparator threshold error | at most 80 mV | 0.27 mV | 0.51 mV | 0.19 mV | 0.19 mV | comparator, schematic |
 | Comparator threshold error, 8 mismatch samples | at most 80 mV | 4.7 to 13.1 mV | | | | comparator, schematic |
-| OTA saturation margin at the summing-node extremes | at least 50 mV | | | 133.6 mV | 135.5 mV | saturation, extracted core |
+| OTA saturation margin at the summing-node extremes | at least 50 mV | | | 133.3 mV | 136.9 mV | saturation, extracted core |
 | Phase gap, stuck phases and misplaced pulses | at least 1 ns, none, none | 2.39 ns, none | 3.14 ns, none | 3.55 ns, none (3.59 ns at AVDD 3.6 V, DVDD 1.08 V) | 1.80 ns, none (1.78 ns at 125 C, AVDD 2.7 V, DVDD 1.32 V) | phases, schematic |
-| Model residue against the transistors' | at most 1 mV | 0.40 mV | 0.36 mV | 0.23 mV | 0.38 mV | agree, extracted core and model |
-| SNDR, -1 dBFS near Nyquist | at least 56 dB | 60.3 dB; samples 60.3 to 60.6 dB | 59.8 dB | 60.4 dB | 60.3 dB | model, parameters from the extracted core |
-| DNL | at most 0.6 LSB | 0.23 LSB; samples 0.19 to 0.31 LSB | 0.27 LSB | 0.22 LSB | 0.25 LSB | model |
-| INL | at most 1 LSB | 0.28 LSB; samples 0.20 to 0.36 LSB | 0.28 LSB | 0.27 LSB | 0.27 LSB | model |
-| SFDR (stretch) | at least 68 dB | 80.0 dB | 81.3 dB | 79.6 dB | 80.6 dB | model |
-| ENOB at 1 MS/s (stretch) | at least 9 bits | 9.96 | 9.79 | 9.91 | 9.96 | model |
-| Summing-node common mode, d = -1, 0, +1 | at most 5 mV | 69.1 mV; a two-stage VMID buffer kept on the branch vmid-buffer reads 0.52 mV | 0.68 mV with that buffer | 0.28 mV with that buffer | 0.30 mV with that buffer | mdac_cm (signoff sim, outside CI), extracted core |
+| Model residue against the transistors' | at most 1 mV | 0.38 mV | 0.30 mV | 0.23 mV | 0.35 mV | agree, extracted core and model |
+| SNDR, -1 dBFS near Nyquist | at least 56 dB | 60.4 dB; samples 60.4 to 60.7 dB | 60.0 dB | 60.4 dB | 60.4 dB | model, parameters from the extracted core |
+| DNL | at most 0.6 LSB | 0.22 LSB; samples 0.19 to 0.30 LSB | 0.22 LSB | 0.19 LSB | 0.25 LSB | model |
+| INL | at most 1 LSB | 0.28 LSB; samples 0.17 to 0.35 LSB | 0.29 LSB | 0.24 LSB | 0.26 LSB | model |
+| SFDR (stretch) | at least 68 dB | 79.0 dB | 76.9 dB | 78.1 dB | 78.7 dB | model |
+| ENOB at 1 MS/s (stretch) | at least 9 bits | 9.95 | 9.78 | 9.92 | 9.92 | model |
 
-The logic's rows come from the same run: its testbench around the model found 0 failures in 22 checks, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic with 0 violations at setup and hold slacks of 49.0 and 0.42 ns at the slow Liberty corner and 49.6 and 0.18 ns at the fast one (5 % derate). The planted faults of the two configurations (a shorted cascode bias resistor and a DAC switch on VMID instead of VREFP in signoff/adc.toml, a strip on the sampling bus in the core's layout script in signoff/core.toml) were each caught by their row, and tests/logic_bench.test applies the fourth (the parity toggled after array A) in every CI run and requires logic_bench to fail. The settling figure is read with reltol 1e-5, because with the configuration's 1e-4 it followed the time grid (0.031 mV in the earlier run, doc/failures.md); a held run at reltol 3e-6 outside CI read 0.333 mV, so the CI figure is still about 0.04 mV low. Array B is cleared in cycle 0 (design review R23), which took the largest code error at tt from 1.2 to 0.6 LSB. The input of adc_dc now ramps with the supplies, so its operating point converges directly at every run but slow_cold. The fast_cold run converts in this run, but the third mismatch sample stops instead: the ramp moved the numerical stop to another run and did not remove its cause. The model's step deck runs with reltol 1e-5, which took the 1 MS/s ENOB at tt from 9.88 to 9.96 bits and the SNDR at slow_hot from 59.75 to 59.83 dB against the run at dab4867. doc/datasheet.md gathers these figures per corner, and signoff/pending lists what is not met: the third mismatch sample of adc_dc, the summing-node common mode, and the operating points that converge only through ngspice's transient fallback.
+The logic's rows come from the run at 889529d: its testbench around the model found 0 failures in 34 checks with reset released at five phases of the clock, the reset test 0 unknown outputs, and the OpenROAD flow routed the logic (12,569 cells with the four chained multipliers of the radix search) with 0 violations at setup and hold slacks of 48.99 and 0.287 ns at the slow Liberty corner and 49.54 and 0.122 ns at the fast one (5 % derate). The two planted faults of signoff/core.toml and signoff/adc.toml were last run together in the run at 889529d, and tests/logic_bench.test applies the planted logic fault (the parity toggled after array A) in every CI run and requires logic_bench to fail. With the two-stage VMID buffer (design review R35) the summing-node common mode is within 0.9 mV at every corner, against 69.1 mV before, and analog power counts IBIAS and the buffer's extra 41 uA (2.48 mW at tt, 2.31 mW before both). saturation and the model's noise deck now shunt every node with 1 Tohm, because the buffer's zero-resistor node made saturation stop at fast_cold and the noise deck's operating point fail at slow_cold. signoff/pending lists what is not met: the fast_cold run and two mismatch samples of adc_dc, which stop with 'timestep too small', the 66,000 time points aimed at for adc_dc at tt, the stress set, and the operating points that converge only through ngspice's transient fallback.
 
 ## Ports
 
@@ -60,7 +60,7 @@ The logic's rows come from the same run: its testbench around the model found 0 
 | VALID | output | DVDD | high for one clock cycle when CODE changes |
 | CAL_DONE | output | DVDD | high once the radix is measured |
 
-After RST_N rises the converter waits 96 clock cycles (16 us) for the reference pin to charge, calibrates in two conversions and a radix search of 12 evaluations, and then converts continuously, one sample every 12 clock cycles. While DVDD is below about 0.6 to 0.8 V every analog switch is held open. doc/blocks.md gives the blocks, their ports, the phase table and the timing of every control, doc/layout.md the drawn core, doc/design_review.rst the faults found in the plan and the runs that cover them, and doc/crossings.md the block benches at the crossings of the supply, temperature and process ranges.
+RST_N resets the logic asynchronously and is released through a two-flop synchroniser. The converter then waits 96 clock cycles (16 us) for the reference pin to charge, calibrates in two conversions and a radix search of 12 evaluations of 3 cycles, and converts continuously, one sample every 12 clock cycles. CAL_DONE rises 160 clock cycles (26.7 us) after RST_N. While DVDD is below about 0.6 to 0.8 V every analog switch is held open. doc/blocks.md gives the blocks, their ports, the phase table and the timing of every control, doc/layout.md the drawn core, doc/design_review.rst the faults found in the plan and the runs that cover them, and doc/crossings.md the block benches at the crossings of the supply, temperature and process ranges.
 
 ## Setting up and running
 
@@ -73,45 +73,45 @@ The tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and 
 | `make adc` | builds the logic and the core's layout and runs the whole ADC at the typical corner, printing the four codes, the calibrated radix and the uncalibrated codes |
 | `make check` | builds everything, runs the tests, runs `signoff run` on signoff/core.toml and signoff/adc.toml and prints signoff/pending (this is what .ci/run calls) |
 
-Other targets: `make model` runs the real-number model on the test parameters, `make logic-bench`, `make logic-reset` and `make flow` run the logic's testbench, reset test and OpenROAD flow, `make crossings` runs the block benches at the crossings (outside CI), `make png` redraws doc/core_layout.png and `make plots` redraws the datasheet's plots (gnuplot, Debian package gnuplot-nox).
+Other targets: `make stress` runs eight whole-converter runs outside CI, two at each corner with the input levels moved by 1.5 or -2 mV and the first clock edge by -17 or +20 ns (stress/stress.toml), `make model` runs the real-number model on the test parameters, `make logic-bench`, `make logic-reset` and `make flow` run the logic's testbench, reset test and OpenROAD flow, `make crossings` runs the block benches at the crossings (outside CI), `make png` redraws doc/core_layout.png and `make plots` redraws the datasheet's plots (gnuplot, Debian package gnuplot-nox).
 
 ## Run time
 
-One adc_dc run covers about 61 us of the whole converter from power-up: about 1,030 PSP transistors (314 in the clock generator, 242 in the level shifters, 192 in the switches), the logic in d_cosim, reltol 1e-4 and a 5 ns maximum step. A profile of a 6 us window put 86 % of the CPU in device evaluation, about 640 time points in each clocked warm-up cycle (most within 7 ns of a clock edge) and about 80 in an idle cycle, and 27 % of the time points were rejected by the truncation-error test. The integration method was the one lever left that changes no device: with the trapezoidal rule the tt run gave the same codes, radix and decisions as with gear.
+One adc_dc run covers about 40 us (45 us at tt, with the over-range conversion) of the whole converter from power-up: about 1,030 PSP transistors (314 in the clock generator, 242 in the level shifters, 192 in the switches), the logic in d_cosim, gear integration at the configuration's reltol 1e-4, a 5 ns maximum step and the KLU solver. The run prints its time points, its steps below 1e-13 s from its own time vector, and the points in each stretch of the run.
 
-| adc_dc run, outside CI, machine shared with other runs | Method | CPU | Result |
+| adc_dc stretch, tt | Time points, review run (earlier logic) | Time points, clean-clone run at d46761b | Lever |
 |---|---|---|---|
-| tt | gear (the configuration's) | 72 min | codes 78, 409, 665, 973, radix 0.516312 |
-| tt | gear, abstol 1e-10, vntol 1e-5 | 68 min | the same codes and radix |
-| tt | trapezoidal, abstol 1e-10, vntol 1e-5 | 52 min | the same codes and radix, residues within 2 mV up to r8 |
-| slow_hot | trapezoidal, abstol 1e-10, vntol 1e-5 | 46 min | codes 78, 410, 665, 973, radix 0.516567 |
-| fast_cold | trapezoidal, abstol 1e-10, vntol 1e-5 | stopped at 4.08 us | 'timestep too small' in the warm-up |
-| fast_cold, first 4.6 us | trapezoidal | | passed that point, so adc_dc keeps the default tolerances |
+| supply ramp | 1,060 | 1,085 | |
+| clocked warm-up | 9,919 (16 cycles) | 7,510 (12 cycles) | warm-up cut to the start-up row's 2 us |
+| idle wait | 6,804 | 7,113 | |
+| calibration | 16,006 | 16,756 | |
+| radix search | 12,741 (144 cycles) | 3,217 (36 cycles) | four chained multiply-adds, 3 cycles an evaluation |
+| conversions | 42,419 (five) | 42,426 (five) | over-range conversion at tt only |
+| whole run | 88,950 | 78,107 | |
 
-A 20 ns maximum step, which would let the idle cycles coast, stopped the trapezoidal runs at every corner tried (tt at 19.83 us, slow_cold at 1.54 us, the first mismatch sample at 4.0 us, fast_cold at 0.71 us), and damped trapezoidal integration (xmu 0.45) did not change that (tt 20.0 us, slow_cold 19.83 us, fast_cold 1.20 us), so adc_dc keeps 5 ns and the time was bought back in the other benches. The per-run minutes below are from the clean-clone CI runs, where every run shared the eight cores with seven others.
+The tt run stays above the 66,000 points aimed at (signoff/pending). The over-range conversion, which only the tt row reads, is left out of every other corner's run, which saves about 8,000 points there: slow_hot took 63,339 points against 80,781 in the review run. Fewer devices in the switching logic is the lever not yet taken.
 
-| Bench | Runs | Minutes a run, CI at 4b079e9 | Minutes a run, CI at dab4867 | Change |
+| adc_dc run, clean-clone run at d46761b | Minutes | Time points | Steps below 1e-13 s | Result |
 |---|---|---|---|---|
-| adc_dc | 8 | 49 to 59 (the third sample stopped at 30) | 49 to 57 (fast_cold stopped at 15) | input ramped with the supplies |
-| saturation | 2 | 20 to 21 | 19 | row listed first among the project's rows |
-| settle | 1 | 22 | 20 | none |
-| agree | 4 | 10 to 11 | 7 to 8 | step deck at reltol 1e-5 |
-| phases | 6 | 5 to 7 | 5 to 8 | none |
-| startup | 4 | 3 to 4 | 2 to 4 | none |
-| model | 8 | 5 to 6 | 4 | step deck at reltol 1e-5 |
-| flow | 1 | 16 | 16 | none |
-| comparator | 12 | 1 | 1 to 2 | none |
+| tt | 42 | 78,107 | 3 | codes 1023, 77, 410, 665, 973 |
+| slow_hot | 33 | 63,339 | 0 | 77, 410, 665, 972 |
+| slow_cold | 37 | 69,653 | 0 | 77, 410, 665, 973 |
+| fast_cold | 27 | 48,247 before the stop | 1 | stopped at 32.17 us |
+| tt, mismatch sample 1 | 41 | 78,314 | 1 | 1023, 77, 410, 666, 973 |
+| tt, mismatch sample 2 | 26 | 51,887 before the stop | 12 | stopped at 33.58 us |
+| tt, mismatch sample 3 | 41 | 77,963 | 18 | 1023, 77, 409, 665, 973 |
+| tt, mismatch sample 4 | 0 | 205 before the stop | 0 | stopped at 0.71 us |
 
-signoff starts the benches in the order of the rows that read them. With the saturation row first among the project's rows, saturation started 64 minutes into the spec check instead of 67, and it was again the last bench to finish.
+Gear replaced the trapezoidal rule, which stopped at clock corners in half of the review's runs, but three of these eight runs stop with gear too. With Sparse 1.3 instead of KLU (clean-clone run at 889529d) fast_cold and the fourth sample converted, the second sample stopped at 21.42 us instead, and slow_cold had not finished after its 90 minutes, so adc_dc stays on KLU. doc/failures.md gives every setting with its runs, stops and collapses. The runs shared the eight cores with up to three simulations outside CI for part of the time, so these minutes are an upper bound.
 
-| CI step, clean clone | Wall time at 4b079e9 | Wall time at dab4867 |
+| CI step, clean clone | Wall time at d46761b | Wall time at 889529d |
 |---|---|---|
-| build, tests, signoff/core.toml | 1 minute | 2 minutes |
-| signoff/adc.toml, spec | 85 minutes | 85 minutes |
-| signoff/adc.toml, faults (two entries, agree at four corners for one of them) | 9 minutes | 10 minutes |
-| whole .ci/run | 96 minutes | 96 minutes |
+| build, tests, signoff/core.toml | 1 minute | 1 minute |
+| signoff/adc.toml, spec | 62 minutes | 90 minutes (slow_cold's adc_dc run timed out) |
+| signoff/adc.toml, faults (two entries) | not finished (the run was stopped) | 5 minutes, both faults caught |
+| whole .ci/run | | 96 minutes, red on the two adc_dc rows |
 
-That is 24 minutes inside CI's limit of 120, and twice the 45 minutes aimed at. The CI run of the previous landed revision took 104 minutes. With seven of the eight adc_dc runs converting, they hold seven cores for 49 to 59 minutes. adc_dc is still three to four times the 15 minutes aimed at for one run, and its limit stays at 90 minutes, below a 50 % margin over the measurement, because CI as a whole must finish within 120 minutes.
+Neither run was a whole green CI run of the committed revision. With KLU, every adc_dc run that does not stop ends within 42 minutes, and the other benches then take about 20 minutes, so a CI run of the committed revision should take about 75 minutes, within the 100 aimed at; this was not run in this build.
 
 ## Repository
 

@@ -118,32 +118,31 @@ Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40
 
 ### Transistor level
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-21 at revision 4b079e9 (`signoff run signoff/adc.toml` and `signoff run signoff/core.toml`), as listed in the results of README.md. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure in this table comes from the clean-clone CI runs of 2026-12-22, as listed in the results of README.md: the adc_dc rows from the run at revision d46761b, whose adc_dc deck is the committed one, and every other row from the run at 889529d, which differs only in adc_dc's solver. Min and max are taken over the corners that were measured, and typical is tt. "Extracted" means the core from its extracted layout with every other block from its schematic. The benches ota_ac and noise take the core's cells from their schematics with the wire loads of the extracted layout. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Min | Typ | Max | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, tt, slow_cold and fast_cold | 0.6 LSB | 0.8 LSB, slow_hot | extracted | adc_dc | met |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.4 LSB, samples 1 and 2 | | 0.8 LSB, sample 4 | extracted | adc_dc | open: the third sample's run stops at 49.0 us ('timestep too small') |
-| Offset, mean code error of the four inputs | | -0.7 LSB, sample 4 | 0.05 LSB | 0.3 LSB, samples 1 and 2 | extracted | adc_dc | printed |
-| Calibrated radix x | | 0.516098, slow_cold and fast_cold | 0.516212 | 0.516468, slow_hot | extracted | adc_dc | printed |
-| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc | met at every corner |
-| Analog power while converting | at most 3 mW at tt | 1.83 mW, slow_hot and slow_cold (2.7 V) | 2.31 mW | 2.56 mW, fast_cold (3.6 V) | extracted | adc_dc | met |
-| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.294 mV, slow_hot (reltol 1e-5; 0.333 mV in a held run at 3e-6 outside CI) | extracted | settle | met |
+| DC code error after calibration (-0.85, -0.2, +0.3, +0.9 V) | at most 2 LSB | 0.6 LSB, tt and slow_cold | 0.6 LSB | 0.8 LSB, slow_hot | extracted | adc_dc | open: the fast_cold run stops at 32.17 us ('timestep too small') |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB | 0.4 LSB, sample 1 | | 0.6 LSB, sample 3 | extracted | adc_dc | open: samples 2 and 4 stop at 33.58 and 0.71 us |
+| Offset, mean code error of the four inputs | | -0.2 LSB, slow_hot | 0.05 LSB | 0.05 LSB, tt and slow_cold | extracted | adc_dc | printed |
+| Calibrated radix x | | 0.516098, tt | 0.516098 | 0.516487, slow_hot | extracted | adc_dc | printed |
+| Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc, tt and its samples | met |
+| Analog power while converting, IBIAS included | at most 3 mW at tt | | 2.48 mW | | extracted | adc_dc | met |
+| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.288 mV, slow_hot (reltol 1e-5) | extracted | settle | met |
 | OTA DC gain | at least 60 dB | 74.0 dB, slow_hot | 78.3 dB | 79.6 dB, fast_cold | schematic | ota_ac | met |
 | OTA differential phase margin | at least 60 deg | 87.4 deg, fast_cold | 88.2 deg | 89.8 deg, slow_hot | schematic | ota_ac | met |
-| Drawn core, differential phase margin | at least 60 deg | 88.1 deg, fast_cold | 89.0 deg | 90.7 deg, slow_hot | extracted | core_ac | met |
-| Common-mode loop phase margin | at least 45 deg | 90.6 deg, slow_cold | 91.3 deg | 91.7 deg, fast_cold | schematic | ota_ac | met |
-| Reference buffers, smallest phase margin | at least 45 deg | 91.5 deg, fast_cold | 91.7 deg | 92.1 deg, slow_hot | schematic | buffer_ac | met |
+| Common-mode loop phase margin | at least 45 deg | 90.7 deg, slow_cold | 91.3 deg | 91.5 deg, fast_cold | schematic | ota_ac | met |
+| Reference buffers, smallest phase margin (VMID buffer) | at least 45 deg | 69.3 deg, slow_hot | 70.6 deg | 75.8 deg, slow_cold | schematic | buffer_ac | met |
+| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | 0.12 mV, tt | 0.12 mV | 0.89 mV, slow_hot | extracted | mdac_cm | met |
 | Input-referred noise (estimate from .noise) | at most 200 uVrms at slow_hot | | | 158 uVrms, slow_hot | schematic | noise | met |
-| Start-up, OTA output common mode settled | at most 2 us | 1.17 us, tt, slow_cold, fast_cold | 1.17 us | 1.33 us, slow_hot | extracted | startup | met |
+| Start-up, OTA output common mode settled | at most 2 us | 0.83 us, tt and slow_cold | 0.83 us | 1.17 us, slow_hot | extracted | startup | met |
 | Comparator threshold error | at most 80 mV | 0.19 mV, slow_cold, fast_cold | 0.27 mV | 0.51 mV, slow_hot | schematic | comparator | met |
 | Comparator threshold error, 8 mismatch samples at tt | at most 80 mV | 4.7 mV | | 13.1 mV | schematic | comparator | met |
-| OTA saturation margin at the summing-node extremes | at least 50 mV | 133.6 mV, slow_cold | | 135.5 mV, fast_cold | extracted | saturation | met |
+| OTA saturation margin at the summing-node extremes | at least 50 mV | 133.3 mV, slow_cold | | 136.9 mV, fast_cold | extracted | saturation | met |
 | Non-overlap gap at the switch gates | at least 1 ns | 1.78 ns, fast_cold crossing (125 C, AVDD 2.7 V, DVDD 1.32 V) | 2.39 ns | 3.59 ns, slow_cold crossing (AVDD 3.6 V, DVDD 1.08 V) | schematic | phases, four corners and both supply crossings | met, no stuck phase and no misplaced pulse |
-| Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.40 mV | 0.40 mV, tt | extracted and model | agree | met |
-| Summing-node common mode, spread over d = -1, 0, +1 | at most 5 mV | | 69.1 mV | | extracted | mdac_cm, `signoff sim` at tt outside CI | not met (0.28 to 0.68 mV at the four corners with the buffer below) |
+| Model residue against the transistors' | at most 1 mV | 0.23 mV, slow_cold | 0.38 mV | 0.38 mV, tt | extracted and model | agree | met |
 
-The summing-node common mode misses its row because the d = 0 step pushes about 0.8 pC into VMID, which the present buffer can sink only through its small NMOS mirror, so VMID is still 99 mV off 70 ns into the amplify phase. A two-stage VMID buffer with a 160 um NMOS sink under a 30 uA PMOS pull-up and Miller compensation reads 0.52, 0.68, 0.28 and 0.30 mV at tt, slow_hot, slow_cold and fast_cold (mdac_cm with `signoff sim`, outside CI), with 66.5 to 70.7 degrees of loop phase margin and about 0.10 mW more. It waits on the branch vmid-buffer, because with it the whole-converter run stopped with 'timestep too small' at tt (7.58 us), at fast_cold (53.42 us) and in the first and second mismatch samples (1.91 and 21.08 us).
+The VMID buffer has two stages: a 20 uA PMOS input stage, a 160 um NMOS sink under a 30 uA PMOS pull-up, and 0.6 pF of Miller compensation with a 7.3 kohm zero resistor, so it sinks the 0.8 pC that each d = 0 step pushes into VMID. The drawn core's own differential phase margin (core_ac, signoff/core.toml, extracted) reads 88.1 to 90.7 degrees in the run at 889529d.
 
 ### Model
 
@@ -165,11 +164,11 @@ signoff/pending lists every row that is not met yet. At this revision it holds t
 
 | Row | State |
 |---|---|
-| dc_code_error_mismatch | met by samples 1, 2 and 4; the third sample's run stops at 49.0 us with 'timestep too small' |
-| dac_common_mode | 69.1 mV against 5 mV; 0.28 to 0.68 mV with the two-stage VMID buffer, not yet in the design |
-| operating_point | the operating points of startup, saturation, the model's noise decks and adc_dc at slow_cold converge only through ngspice's transient fallback |
+| dc_code_error | met at tt, slow_hot and slow_cold; the fast_cold run stops at 32.17 us with 'timestep too small' |
+| dc_code_error_mismatch | met by samples 1 and 3; the runs of samples 2 and 4 stop at 33.58 and 0.71 us |
+| operating_point | the operating points of startup, saturation, mdac_cm, the model's noise decks and adc_dc at slow_cold converge only through ngspice's transient fallback |
 
-One adc_dc run took 49 to 59 minutes in the CI run with eight runs on eight cores, three to four times the 15 minutes aimed at.
+One adc_dc run took 33 to 42 minutes in the CI run at d46761b with eight runs on eight cores, more than twice the 15 minutes aimed at.
 
 ## Error budget
 
@@ -179,12 +178,12 @@ The budget refers every error term to the input, summed over the cycles with a w
 |---|---|---|---|
 | capacitor ratio, one array | removed by calibration | SNDR 60.06 dB calibrated and 51.07 dB with the drawn radix, at 2 % ratio error | model, ratio_low.txt |
 | array A against B | 0.32 LSB DNL with rounding | 0.44 LSB DNL with a 0.2 % difference | model, realistic.txt |
-| Cs P/N mismatch with the DAC common-mode step | 0.27 LSB (1 sigma) at 3.6 V | common-mode spread 69.1 mV against 5 mV, not met | mdac_cm, extracted, tt |
+| Cs P/N mismatch with the DAC common-mode step | 0.27 LSB (1 sigma) at 3.6 V | common-mode spread 0.12 to 0.89 mV over the corners | mdac_cm, extracted |
 | finite OTA gain | 0.3 LSB gain error, 0.1 LSB INL, at 72 dB | 74.0 dB at the worst corner | ota_ac, schematic |
-| incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | 0.294 mV, over the budget and within the 0.5 mV limit | settle, extracted, slow_hot, reltol 1e-5 |
+| incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | 0.288 mV, over the budget and within the 0.5 mV limit | settle, extracted, slow_hot, reltol 1e-5 |
 | comparator threshold | ±80 mV against ±250 mV of redundancy | 0.51 mV worst corner, 13.1 mV worst mismatch sample | comparator, schematic |
 | raw-code rounding | 0.25 LSB DNL | 0.13 LSB DNL | model, ideal stage |
-| offset, untrimmed | 0.7 LSB at 2.5 sigma | -0.7 to 0.3 LSB over the four mismatch samples | adc_dc, extracted |
+| offset, untrimmed | 0.7 LSB at 2.5 sigma | 0.3 and -0.2 LSB over samples 1 and 3 (-0.7 to 0.3 LSB over four samples in the run at 4b079e9) | adc_dc, extracted |
 | noise | 170 uVrms | 158 uVrms (estimate from .noise) | noise, schematic, slow_hot |
 
 The four DC inputs share their 2 LSB between quantization (0.5 LSB), offset at 2.5 sigma (0.96 LSB with the Cs P/N term), gain error (0.4 LSB) and INL (0.3 LSB).
@@ -198,7 +197,7 @@ The four DC inputs share their 2 LSB between quantization (0.5 LSB), offset at 2
 | reference | 0.05 mW |
 | margin | 0.45 mW |
 
-The whole converter drew 2.31 mW from AVDD and the reference at tt, and 1.83 mW at slow_hot and slow_cold (2.7 V), in the CI run.
+The whole converter drew 2.48 mW from AVDD and the reference at tt, IBIAS included, in the CI run at d46761b (2.31 mW before IBIAS and the two-stage VMID buffer were counted).
 
 ## Characteristic curves
 

@@ -105,6 +105,29 @@ Each failure met while building the converter, with its cause and the fix now in
 | startup counts its 1.33 us at slow_hot from the end of the supply and bias ramp, while the reference pin is still charging (25 ohm into 100 nF, within 1 mV of 1 V only 16.8 us after the ramp) | the output common mode follows the reference and creeps about 5 mV after the count ends (1.2904 V at cycle 15, 1.2954 V at cycle 123) | open: the creep takes half of the 10 mV band, and the count starts where the row puts it, at the supplies and bias |
 | settle read 0.031 mV at slow_hot with the configuration's reltol 1e-4, and 0.346 mV when time points were added every 10 ns through the amplify phase | an error of a few parts in 1e4 of a 1 V step is what reltol 1e-4 lets the integration drift, so the figure followed the time grid | settle runs with reltol 1e-5: the held run then reads 0.294 mV (v70 0.999229 V against 0.999523 V), 11.6 minutes for that run alone. A held run at reltol 3e-6 read 0.333 mV (0.999192 V against 0.999525 V), so the figure at 1e-5 is still about 0.04 mV low; both are inside the 0.5 mV limit |
 | adc_dc with gear stopped with 'timestep too small' at fast_cold at 23.08 us (signoff sim outside CI, with the serial-search logic, the single-stage VMID buffer and the over-range conversion left out), after 35,639 time points and no step below 1e-13 s | a rerun with the stage nodes, phases and controls saved stopped at the same instant. Both calibration conversions ran within 1.4 mV of the ideal chain for the decisions taken, with no wrong decision, and the stop falls 0.3 ns into the falling clock edge that starts cycle 11's amplify phase of the second calibration conversion, with the clock pin at 0.92 V, above the logic's threshold, and no control moving. ngspice names no node ('cause unrecorded'), so the step was cut by the truncation-error test and not by a failed Newton iteration | gear is not free of stops either: the review's eleven gear runs ran through, this one did not. The run counts are in the table below |
+| adc_dc with gear and Sparse 1.3 stopped in the second mismatch sample at 21.42 us (clean-clone run at 889529d), after 23,247 time points | a rerun with the stage nodes, phases and controls saved stopped at the same instant: the end of a falling clock edge (the clock source's corner) in cycle 11 of the first calibration conversion, after several points accepted at that same instant, with every control and phase settled. ngspice names the branch of the logic's output bridge for run, which was not moving. With KLU the same sample had stopped at 33.58 us on the input source's branch | open. The row dc_code_error_mismatch is listed in signoff/pending with this run |
+| The stress rows failed before any run with 'the deck of bench adc_dc never uses {input_offset}' | signoff's scan of a deck for the row's parameters reads only the first word after the '=' of a .param line, and input_offset stood at the end of each level's expression | input_offset is written first in each expression, which gives the same values |
+
+## Solver settings of adc_dc
+
+Each setting tried on the whole-converter run, with its runs, stops and collapses (steps below 1e-13 s, counted from the run's own time vector). The first six lines are the runs made for the review of the build before this one, with the earlier logic (16 warm-up cycles, a search of 144 cycles) and the over-range conversion in every run.
+
+| Method, solver, settings | Runs | Stopped | Collapses a run | Time points at tt |
+|---|---|---|---|---|
+| trapezoidal, KLU, reltol 1e-4, 5 ns | 8 at tt, slow_cold, fast_cold | 2 (tt at 31.4 and 52.8 us) | 0 to 6 | 65,384 |
+| trapezoidal, KLU, clock and reset through 1 kohm into 50 fF, or a sine clock through a standard-cell buffer | 5 at tt | 3 | 0 to 2 | |
+| trapezoidal, KLU, reltol 1e-3 | 2 | 2 | | |
+| gear, KLU, reltol 1e-4, 5 ns | 11 at tt, slow_hot, fast_cold and three mismatch samples | 0 | 0 to 2 | 88,950 |
+| gear, KLU, reltol 1e-3 | 2 | 2 (tt 48.2 us, fast_cold 1.21 us) | | |
+| gear, KLU, 20 ns maximum step | 2 | 2 (tt 19.8 us, fast_cold 1.20 us) | | |
+| gear, KLU, reltol 1e-4, 5 ns, deck of this build with the earlier logic | 2 (tt, fast_cold) | 1 (fast_cold at 23.08 us, row above) | 0 | 88,976 |
+| gear, KLU, reltol 1e-4, 5 ns, this build (clean-clone run at d46761b) | 8 (CI's eight) | 3: fast_cold at 32.17 us, the second mismatch sample at 33.58 us (the input source's branch named), the fourth at 0.71 us in the supply ramp | 0 to 18 | 78,107 |
+| gear, Sparse 1.3, reltol 1e-4, 5 ns, on the stopped decks up to past their stop | 2 (fourth sample to 1 us, fast_cold of the earlier logic to 24 us) | 0 | | |
+| trapezoidal, KLU, fourth sample's supply ramp to 1 us | 1 | 0 | | |
+| gear, KLU, fourth sample's ramp with gmin 1e-11, or itl4 50 | 2 | 2 (both at 0.71 us) | | |
+| gear, KLU, fourth sample's ramp without xtrtol 7 | 1 | 0 | | |
+
+The stops with KLU collapsed the step from 5 ns to 6e-21 s at once, mostly with no node named, while the circuit was moving slowly (the fourth sample's comparator latches resolving in the supply ramp at 5e6 V/s). KLU has a relative pivot tolerance only, and the same decks ran through with Sparse 1.3, so adc_dc now uses Sparse 1.3. On the first 8 us of the tt run Sparse took 459 s for 10,032 points against KLU's 405 s for 10,106, 13 % more time a point.
 
 ## Model
 
