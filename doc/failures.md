@@ -122,12 +122,13 @@ Each setting tried on the whole-converter run, with its runs, stops and collapse
 | gear, KLU, 20 ns maximum step | 2 | 2 (tt 19.8 us, fast_cold 1.20 us) | | |
 | gear, KLU, reltol 1e-4, 5 ns, deck of this build with the earlier logic | 2 (tt, fast_cold) | 1 (fast_cold at 23.08 us, row above) | 0 | 88,976 |
 | gear, KLU, reltol 1e-4, 5 ns, this build (clean-clone run at d46761b) | 8 (CI's eight) | 3: fast_cold at 32.17 us, the second mismatch sample at 33.58 us (the input source's branch named), the fourth at 0.71 us in the supply ramp | 0 to 18 | 78,107 |
+| gear, Sparse 1.3, reltol 1e-4, 5 ns, this build (clean-clone run at 889529d) | 8 (CI's eight) | 1: the second mismatch sample at 21.42 us (row above); slow_cold had not finished after 90 minutes, against 37 with KLU | 0 to 16 | 77,993 |
 | gear, Sparse 1.3, reltol 1e-4, 5 ns, on the stopped decks up to past their stop | 2 (fourth sample to 1 us, fast_cold of the earlier logic to 24 us) | 0 | | |
 | trapezoidal, KLU, fourth sample's supply ramp to 1 us | 1 | 0 | | |
 | gear, KLU, fourth sample's ramp with gmin 1e-11, or itl4 50 | 2 | 2 (both at 0.71 us) | | |
 | gear, KLU, fourth sample's ramp without xtrtol 7 | 1 | 0 | | |
 
-The stops with KLU collapsed the step from 5 ns to 6e-21 s at once, mostly with no node named, while the circuit was moving slowly (the fourth sample's comparator latches resolving in the supply ramp at 5e6 V/s). KLU has a relative pivot tolerance only, and the same decks ran through with Sparse 1.3, so adc_dc now uses Sparse 1.3. On the first 8 us of the tt run Sparse took 459 s for 10,032 points against KLU's 405 s for 10,106, 13 % more time a point.
+The stops with KLU collapsed the step from 5 ns to 6e-21 s at once, mostly with no node named, while the circuit was moving slowly (the fourth sample's comparator latches resolving in the supply ramp at 5e6 V/s). KLU has a relative pivot tolerance only, and the stopped decks ran past their stops with Sparse 1.3. On the first 8 us of the tt run Sparse took 459 s for 10,032 points against KLU's 405 s for 10,106, 13 % more time a point, but in CI its slow_cold run did not finish in 90 minutes and the second sample still stopped, so adc_dc stays on KLU.
 
 ## Model
 
