@@ -141,7 +141,7 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - serious
      - The whole-converter run stopped with 'timestep too small' in one of CI's eight runs and in half of the review's runs with the trapezoidal rule, each time at a corner of the clock source, and every solver lever moved the stop instead of removing it.
      - adc_dc integrates with gear at the configuration's tolerances and a 5 ns step, and solves with Sparse 1.3 instead of KLU. It prints its time points, its steps below 1e-13 s and the points of each stretch, and the points spent by gear were bought back in clock cycles: a radix search of 36 cycles instead of 144, 12 warm-up cycles instead of 16, and the over-range conversion at tt only.
-     - adc_dc in CI. In the clean-clone run at d46761b (gear, KLU) three of eight runs stopped; in the run at 889529d (gear, Sparse) one did, the second mismatch sample at 21.42 us, which is listed in signoff/pending. The stress set (make stress) was not run in this build. doc/failures.md gives every setting with its runs, stops and collapses
+     - adc_dc in CI. In the clean-clone run at d46761b (gear, KLU) three of eight runs stopped; in the run at 889529d (gear, Sparse) one did, the second mismatch sample at 21.42 us, which is listed in signoff/pending, but its slow_cold run did not finish in 90 minutes, so adc_dc stays on KLU. The stress set (make stress) on the KLU deck stopped in one of eight runs (tt, clock 17 ns early, at 1.35 us) and coded every other input within 0.78 LSB. doc/failures.md gives every setting with its runs, stops and collapses
    * - R31
      - minor
      - RST_N is called asynchronous, but its release reached the sequencer unsynchronised, the SDC timed it as a synchronous input, and the testbench released reset at one clock phase only.

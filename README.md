@@ -111,7 +111,9 @@ Gear replaced the trapezoidal rule, which stopped at clock corners in half of th
 | signoff/adc.toml, faults (two entries) | not finished (the run was stopped) | 5 minutes, both faults caught |
 | whole .ci/run | | 96 minutes, red on the two adc_dc rows |
 
-Neither run was a whole green CI run of the committed revision. With KLU, every adc_dc run that does not stop ends within 42 minutes, and the other benches then take about 20 minutes, so a CI run of the committed revision should take about 75 minutes, within the 100 aimed at; this was not run in this build.
+The stress set (`make stress`, outside CI) ran on the committed adc_dc deck: seven of its eight runs converted, with every code within 0.78 LSB of its moved input (largest at slow_hot with the clock 20 ns late) and 0 to 4 steps below 1e-13 s a run, in 27 to 35 minutes each. The tt run with the clock 17 ns early and the inputs 1.5 mV high stopped at 1.35 us, in the supply ramp. With CI's eight that makes 4 stops in 16 runs with gear and KLU.
+
+Neither CI run was a whole green CI run of the committed revision. With KLU, every adc_dc run that does not stop ends within 42 minutes, and the other benches then take about 20 minutes, so a CI run of the committed revision should take about 75 minutes, within the 100 aimed at; this was not run in this build.
 
 ## Repository
 

@@ -122,6 +122,7 @@ Each setting tried on the whole-converter run, with its runs, stops and collapse
 | gear, KLU, 20 ns maximum step | 2 | 2 (tt 19.8 us, fast_cold 1.20 us) | | |
 | gear, KLU, reltol 1e-4, 5 ns, deck of this build with the earlier logic | 2 (tt, fast_cold) | 1 (fast_cold at 23.08 us, row above) | 0 | 88,976 |
 | gear, KLU, reltol 1e-4, 5 ns, this build (clean-clone run at d46761b) | 8 (CI's eight) | 3: fast_cold at 32.17 us, the second mismatch sample at 33.58 us (the input source's branch named), the fourth at 0.71 us in the supply ramp | 0 to 18 | 78,107 |
+| gear, KLU, reltol 1e-4, 5 ns, this build, stress set (inputs moved by 1.5 or -2 mV, first clock edge by -17 or +20 ns) | 8 | 1: tt with the clock early at 1.35 us, in the supply ramp | 0 to 4 | 78,242 (clock late) |
 | gear, Sparse 1.3, reltol 1e-4, 5 ns, this build (clean-clone run at 889529d) | 8 (CI's eight) | 1: the second mismatch sample at 21.42 us (row above); slow_cold had not finished after 90 minutes, against 37 with KLU | 0 to 16 | 77,993 |
 | gear, Sparse 1.3, reltol 1e-4, 5 ns, on the stopped decks up to past their stop | 2 (fourth sample to 1 us, fast_cold of the earlier logic to 24 us) | 0 | | |
 | trapezoidal, KLU, fourth sample's supply ramp to 1 us | 1 | 0 | | |
