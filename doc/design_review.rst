@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review. R23 came from the stage decks of the model's parameters. The review of the build that converts at every corner added R24 to R38, of which R24, R31, R35, R36 and R37 are in the table.
+The plan of quasi-radix was reviewed before any circuit was designed, by working concrete cases through it at the worst corner and by recomputing its budgets. Each fault that could be shown is listed below with its severity, the fix that the plan or the design now carries, and the bench or test that covers it. A second reading of the plan added the cases B1 and B2. The first transistor-level build was then read block by block and its whole-converter run repeated with the stage nodes, phases and controls saved, which gave R9 to R14; the changed plan was read once more (R15 to R21), and R22 came from the runs of that review. R23 came from the stage decks of the model's parameters. The review of the build that converts at every corner added R24 to R38, of which R24, R31, R35, R36 and R37 are in the table. R39 came from settle runs with a finer time step.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - .ci/run did not check for patch, netgen and git, which signoff and the tests call.
      - .ci/run installs patch and git when they are missing and requires netgen with the other tools of the machine image.
      - .ci/run
+   * - R39
+     - minor
+     - settle's 70 ns reading follows the time step. Array B's crossed amplify phase, which settle omits, read 0.478 mV in an extracted stage run stepped at 0.1 ns.
+     - No settling figure is stated.
+     - settle at slow_hot

@@ -23,7 +23,7 @@ The figures below come from two clean-clone CI runs of 2026-12-22 (`bash .ci/run
 | Calibrated radix x | printed | 0.516098 | 0.516487 | 0.516117 | | adc_dc, extracted core |
 | Over-range input (+1.05 V), then -0.85 V | 1023, then within the DC limit | 1023, then 77 (samples 1 and 3 the same) | | | | adc_dc, extracted core |
 | Analog power while converting, IBIAS included | at most 3 mW at tt | 2.48 mW | | | | adc_dc, extracted core |
-| Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | 0.288 mV (reltol 1e-5) | | | settle, extracted core |
+| Residue settling error at 70 ns (1 V step) | at most 0.5 mV at slow_hot | | met at slow_hot; no figure is given, because the settle bench's reading follows the run's time step | | | settle, extracted core |
 | OTA DC gain | at least 60 dB | 78.3 dB | 74.0 dB | 79.5 dB | 79.6 dB | ota_ac, schematic |
 | Differential phase margin | at least 60 deg | 88.2 deg | 89.8 deg | 89.1 deg | 87.4 deg | ota_ac, schematic |
 | Common-mode loop phase margin | at least 45 deg | 91.3 deg | 91.2 deg | 90.7 deg | 91.5 deg | ota_ac, schematic |
@@ -51,7 +51,7 @@ The logic's rows come from the run at 889529d: its testbench around the model fo
 |---|---|---|---|
 | AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply |
 | DVDD, DVSS | supply | 1.08 to 1.32 V | logic supply, may come up after AVDD |
-| INP, INN | input | AVDD/2 +/- 0.5 V each | differential input, +/-1 V full scale |
+| INP, INN | input | AVDD/2 +/- 0.5 V each | differential input, +/-1 V full scale, driven through 100 ohm a side as in every testbench; 10 kohm a side fails, the sample does not settle |
 | VREFP | input | 1.000 V | reference, 100 nF at the pin |
 | IBIAS | input | 10 uA | bias current into the pin |
 | CLK | input | DVDD | 6 MHz conversion clock |

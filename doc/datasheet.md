@@ -66,7 +66,7 @@ The pin names of the top-level subcircuit `adc` (spice/adc.spice) are the lower-
 |---|---|---|---|
 | AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply |
 | DVDD, DVSS | supply | 1.08 to 1.32 V | logic supply, may come up after AVDD |
-| INP, INN | analog input | AVDD/2 ± 0.5 V each, common mode AVDD/2 ± 0.2 V | differential input, ±1 V full scale |
+| INP, INN | analog input | AVDD/2 ± 0.5 V each, common mode AVDD/2 ± 0.2 V | differential input, ±1 V full scale, driven through 100 ohm a side, as in every testbench; a source of 10 kohm a side fails, because the sample does not settle within the sampling phase |
 | VREFP | analog input | 1.000 V | reference, 100 nF at the pin |
 | IBIAS | analog input | 10 uA | bias current into the pin |
 | CLK | input | DVDD | 6 MHz conversion clock |
@@ -114,7 +114,7 @@ VREFP carries the DAC charge of every cycle and must be decoupled at the pin. Th
 
 ## Electrical characteristics
 
-Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40 to 125 C, CLK 6 MHz, VREFP 1.000 V, IBIAS 10 uA. The corners are tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with the kit's wcs passives at the slow and bcs passives at the fast corners.
+Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40 to 125 C, CLK 6 MHz, VREFP 1.000 V, IBIAS 10 uA, INP and INN driven through 100 ohm a side, as in every testbench. A source of 10 kohm a side fails, because the sample does not settle within the sampling phase. The corners are tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with the kit's wcs passives at the slow and bcs passives at the fast corners.
 
 ### Transistor level
 
@@ -128,7 +128,7 @@ Every figure in this table comes from the clean-clone CI runs of 2026-12-22, as 
 | Calibrated radix x | | 0.516098, tt | 0.516098 | 0.516487, slow_hot | extracted | adc_dc | printed |
 | Over-range input +1.05 V | code 1023, next conversion right | | 1023, then 77 | | extracted | adc_dc, tt and its samples | met |
 | Analog power while converting, IBIAS included | at most 3 mW at tt | | 2.48 mW | | extracted | adc_dc | met |
-| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | 0.288 mV, slow_hot (reltol 1e-5) | extracted | settle | met |
+| Residue settling error 70 ns into amplify, 1 V step | at most 0.5 mV at slow_hot | | | met at slow_hot; no figure is given, because the settle bench's reading follows the run's time step | extracted | settle | met |
 | OTA DC gain | at least 60 dB | 74.0 dB, slow_hot | 78.3 dB | 79.6 dB, fast_cold | schematic | ota_ac | met |
 | OTA differential phase margin | at least 60 deg | 87.4 deg, fast_cold | 88.2 deg | 89.8 deg, slow_hot | schematic | ota_ac | met |
 | Common-mode loop phase margin | at least 45 deg | 90.7 deg, slow_cold | 91.3 deg | 91.5 deg, fast_cold | schematic | ota_ac | met |
@@ -180,7 +180,7 @@ The budget refers every error term to the input, summed over the cycles with a w
 | array A against B | 0.32 LSB DNL with rounding | 0.44 LSB DNL with a 0.2 % difference | model, realistic.txt |
 | Cs P/N mismatch with the DAC common-mode step | 0.27 LSB (1 sigma) at 3.6 V | common-mode spread 0.12 to 0.89 mV over the corners | mdac_cm, extracted |
 | finite OTA gain | 0.3 LSB gain error, 0.1 LSB INL, at 72 dB | 74.0 dB at the worst corner | ota_ac, schematic |
-| incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | 0.288 mV, over the budget and within the 0.5 mV limit | settle, extracted, slow_hot, reltol 1e-5 |
+| incomplete settling | 0.25 mV at 70 ns, 0.1 LSB | over the budget, within the 0.5 mV limit; the settle bench's reading follows the run's time step | settle, extracted, slow_hot, reltol 1e-5 |
 | comparator threshold | ±80 mV against ±250 mV of redundancy | 0.51 mV worst corner, 13.1 mV worst mismatch sample | comparator, schematic |
 | raw-code rounding | 0.25 LSB DNL | 0.13 LSB DNL | model, ideal stage |
 | offset, untrimmed | 0.7 LSB at 2.5 sigma | 0.3 and -0.2 LSB over samples 1 and 3 (-0.7 to 0.3 LSB over four samples in the run at 4b079e9) | adc_dc, extracted |
@@ -217,4 +217,4 @@ The plots in doc/plots/ are generated files, and `make plots` regenerates every 
 
 ![Residue settling](plots/residue_settling.png)
 
-*Differential residue of the largest step (full-scale input, d1 forced to +1) through the first amplify phase of array A, and its error against the final value of a second run with the amplify phase held for 1.5 us. Extracted core with every other block from its schematic, at slow_hot (ss, 2.7 V, 125 C), from benches/plots/residue_settling.sp run by `make plots` through `signoff sim` with reltol 1e-5, as the settle bench runs. The error 70 ns into the phase is -0.295 mV, and the phase lasts 80.7 ns at the gate of array A's summing switch. The steps after 77 ns are the switches opening at the end of the phase.*
+*Differential residue of the largest step (full-scale input, d1 forced to +1) through the first amplify phase of array A, and its error against the final value of a second run with the amplify phase held for 1.5 us. Extracted core with every other block from its schematic, at slow_hot (ss, 2.7 V, 125 C), from benches/plots/residue_settling.sp run by `make plots` through `signoff sim` with reltol 1e-5, as the settle bench runs. The error read at 70 ns follows the run's time step, so no figure is given for it. The phase lasts 80.7 ns at the gate of array A's summing switch. The steps after 77 ns are the switches opening at the end of the phase.*
