@@ -13,7 +13,8 @@ residue settling of the largest step, 70 ns into the amplify phase, against a he
 .csparam tend_clocked={t0+1.5*tclk+100n}
 .csparam tend_held={t0+1.5*tclk+1.5u}
 * The error read is a few parts in 1e4 of the step, about what reltol 1e-4 lets the integration
-* drift, so this bench runs ten times tighter.
+* drift, so this bench runs ten times tighter. The reading still follows the steps that ngspice
+* takes through the phase, by about 0.09 mV at slow_hot, so its figure is good to about 0.1 mV only.
 .options klu reltol=1e-5
 .save v(xanalog.outp) v(xanalog.outn) v(xanalog.a_sum)
 

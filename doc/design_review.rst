@@ -164,6 +164,6 @@ The plan of quasi-radix was reviewed before any circuit was designed, by working
      - .ci/run
    * - R39
      - minor
-     - settle's 70 ns reading follows the time step. Array B's crossed amplify phase, which settle omits, read 0.478 mV in an extracted stage run stepped at 0.1 ns.
-     - No settling figure is stated.
-     - settle at slow_hot
+     - settle's 70 ns reading follows its time step and covers array A only; array B's crossed phase read 0.478 mV in a 0.1 ns-step extracted stage run, slow_hot.
+     - No figure is stated.
+     - settle, array A only; signoff/pending

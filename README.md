@@ -51,7 +51,7 @@ The logic's rows come from the run at 889529d: its testbench around the model fo
 |---|---|---|---|
 | AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply |
 | DVDD, DVSS | supply | 1.08 to 1.32 V | logic supply, may come up after AVDD |
-| INP, INN | input | AVDD/2 +/- 0.5 V each | differential input, +/-1 V full scale, driven through 100 ohm a side as in every testbench; 10 kohm a side fails, the sample does not settle |
+| INP, INN | input | AVDD/2 +/- 0.5 V each | differential input, +/-1 V full scale, driven through 100 ohm a side as in every testbench; 10 kohm a side fails, the sample does not settle (stage run at slow_hot, extracted core, outside CI) |
 | VREFP | input | 1.000 V | reference, 100 nF at the pin |
 | IBIAS | input | 10 uA | bias current into the pin |
 | CLK | input | DVDD | 6 MHz conversion clock |

@@ -39,4 +39,4 @@ The figures below come from runs of this configuration. Every figure but settle'
 | clock generator, level shifters | phases | misplaced or missing pulses (glitches) | 0 | 0 | 0 | 0 | 0 |
 | stage | settle | settling error at 70 ns (error_mv) | at most 0.5 mV | 0.05 | 0.02 | 0.02 | 0.01 |
 
-Every row is met. The settle deck prints the residue to six digits, so its error resolves 0.01 mV, and the bench lists error_mv in as_printed because the fast-passive crossings settle to that resolution. The settled residue of the 1 V case is 1.012 to 1.016 V at the crossings (1 V ideal). The OTA gain at the two hot crossings (68.3 and 69.8 dB) lies below the 72 dB that the error budget assumes for its gain term, though well above the row. The noise at slow_passives_fast (178 uV) exceeds the budget's 170 uV and stays inside the 200 uV row. Against slow_hot (158 uV) each term of the sum is 10 to 22 % larger, with the bcs capacitors about 10 % smaller.
+Every row is met. The settle deck prints the residue to six digits, so its error prints to 0.01 mV, though the reading follows the run's time step by more than that (about 0.09 mV at slow_hot), and the bench lists error_mv in as_printed because the fast-passive crossings settle to that resolution. The settled residue of the 1 V case is 1.012 to 1.016 V at the crossings (1 V ideal). The OTA gain at the two hot crossings (68.3 and 69.8 dB) lies below the 72 dB that the error budget assumes for its gain term, though well above the row. The noise at slow_passives_fast (178 uV) exceeds the budget's 170 uV and stays inside the 200 uV row. Against slow_hot (158 uV) each term of the sum is 10 to 22 % larger, with the bcs capacitors about 10 % smaller.

@@ -66,7 +66,7 @@ The pin names of the top-level subcircuit `adc` (spice/adc.spice) are the lower-
 |---|---|---|---|
 | AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply |
 | DVDD, DVSS | supply | 1.08 to 1.32 V | logic supply, may come up after AVDD |
-| INP, INN | analog input | AVDD/2 ± 0.5 V each, common mode AVDD/2 ± 0.2 V | differential input, ±1 V full scale, driven through 100 ohm a side, as in every testbench; a source of 10 kohm a side fails, because the sample does not settle within the sampling phase |
+| INP, INN | analog input | AVDD/2 ± 0.5 V each, common mode AVDD/2 ± 0.2 V | differential input, ±1 V full scale, driven through 100 ohm a side, as in every testbench; 10 kohm a side fails (Electrical characteristics) |
 | VREFP | analog input | 1.000 V | reference, 100 nF at the pin |
 | IBIAS | analog input | 10 uA | bias current into the pin |
 | CLK | input | DVDD | 6 MHz conversion clock |
@@ -114,7 +114,7 @@ VREFP carries the DAC charge of every cycle and must be decoupled at the pin. Th
 
 ## Electrical characteristics
 
-Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40 to 125 C, CLK 6 MHz, VREFP 1.000 V, IBIAS 10 uA, INP and INN driven through 100 ohm a side, as in every testbench. A source of 10 kohm a side fails, because the sample does not settle within the sampling phase. The corners are tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with the kit's wcs passives at the slow and bcs passives at the fast corners.
+Conditions, unless stated otherwise: AVDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, -40 to 125 C, CLK 6 MHz, VREFP 1.000 V, IBIAS 10 uA, INP and INN driven through 100 ohm a side, as in every testbench. A source of 10 kohm a side fails, because the sample does not settle within the sampling phase: in a stage run at slow_hot with the extracted core and +0.97 V in, outside CI, the first residue came out about 25 mV short. The corners are tt (3.3 V, 27 C), slow_hot (ss, 2.7 V, 125 C), slow_cold (ss, 2.7 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with the kit's wcs passives at the slow and bcs passives at the fast corners.
 
 ### Transistor level
 
