@@ -104,16 +104,16 @@ The tt run stays above the 66,000 points aimed at (signoff/pending). The over-ra
 
 Gear replaced the trapezoidal rule, which stopped at clock corners in half of the review's runs, but three of these eight runs stop with gear too. With Sparse 1.3 instead of KLU (clean-clone run at 889529d) fast_cold and the fourth sample converted, the second sample stopped at 21.42 us instead, and slow_cold had not finished after its 90 minutes, so adc_dc stays on KLU. doc/failures.md gives every setting with its runs, stops and collapses. The runs shared the eight cores with up to three simulations outside CI for part of the time, so these minutes are an upper bound.
 
-| CI step, clean clone | Wall time at d46761b | Wall time at 889529d |
-|---|---|---|
-| build, tests, signoff/core.toml | 1 minute | 1 minute |
-| signoff/adc.toml, spec | 62 minutes | 90 minutes (slow_cold's adc_dc run timed out) |
-| signoff/adc.toml, faults (two entries) | not finished (the run was stopped) | 5 minutes, both faults caught |
-| whole .ci/run | | 96 minutes, red on the two adc_dc rows |
+| CI step, clean clone | Wall time at d46761b | Wall time at 889529d | Wall time at bffd92d |
+|---|---|---|---|
+| build, tests, signoff/core.toml | 1 minute | 1 minute | 1 minute |
+| signoff/adc.toml, spec | 62 minutes | 90 minutes (slow_cold's adc_dc run timed out) | 72 minutes |
+| signoff/adc.toml, faults (two entries) | not finished (the run was stopped) | 5 minutes, both faults caught | 6 minutes, both faults caught |
+| whole .ci/run | | 96 minutes, red on the two adc_dc rows | 78 minutes, green (SIGNOFF OPEN, every open item in signoff/pending) |
 
 The stress set (`make stress`, outside CI) ran on the committed adc_dc deck: seven of its eight runs converted, with every code within 0.78 LSB of its moved input (largest at slow_hot with the clock 20 ns late) and 0 to 4 steps below 1e-13 s a run, in 27 to 35 minutes each. The tt run with the clock 17 ns early and the inputs 1.5 mV high stopped at 1.35 us, in the supply ramp. With CI's eight that makes 4 stops in 16 runs with gear and KLU.
 
-Neither CI run was a whole green CI run of the committed revision. With KLU, every adc_dc run that does not stop ends within 42 minutes, and the other benches then take about 20 minutes, so a CI run of the committed revision should take about 75 minutes, within the 100 aimed at; this was not run in this build.
+The clean-clone CI run at bffd92d ran the committed design and decks (the commits after it change documents only). It was green in 78 minutes, within the 100 aimed at, and its adc_dc runs gave the same time points, steps below 1e-13 s, stops and codes as the run at d46761b in the table above, in 33 to 51 minutes each; each row's worst figure in its signoff report equals the one in the results table from the run at 889529d (the per-corner figures were not compared).
 
 ## Repository
 
